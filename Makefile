@@ -1,0 +1,53 @@
+# easvdr: benches through the signoff command, measurement tests, CI entry
+
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+SIGNOFF := signoff
+CONFIGS := $(wildcard signoff/*.toml)
+RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all steady coldstart passive bias_start comparator setup test measure-test signoff pending clean
+
+all: steady
+
+$(PYTHON):
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest
+
+setup: $(PYTHON)
+
+# MAIN JOB
+steady: $(PYTHON)
+	$(SIGNOFF) sim signoff/easvdr.toml steady --corner tt --samples 0 --at vdd=1.5
+
+# OTHER BENCHES, NOT RUN IN CI
+coldstart: $(PYTHON)
+	$(SIGNOFF) sim signoff/easvdr.toml coldstart --corner tt --at vdd=1.8
+
+passive: $(PYTHON)
+	$(SIGNOFF) sim signoff/easvdr.toml passive --corner ss_cold --at vdd=1.8
+
+bias_start: $(PYTHON)
+	$(SIGNOFF) sim signoff/easvdr.toml bias_start
+
+comparator: $(PYTHON)
+	$(SIGNOFF) sim signoff/easvdr.toml comparator_ramp --corner tt
+	$(SIGNOFF) sim signoff/easvdr.toml comparator_ramp --corner ss_cold
+
+# TESTS
+measure-test: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(PYTHON)
+	@status=0; for config in $(RUN_CONFIGS); do \
+		$(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+test: measure-test signoff pending
+
+clean:
+	rm -rf build spec

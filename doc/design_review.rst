@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn, by working concrete
+cases by hand. A second reading added the parasitic bipolars of the power stage. Each finding is
+one row below, with the test or run that covers it and whether that run has been made. Figures
+quoted here come from the schematic at the corner named, in the runs that the README lists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - tt, 1.5 V peak, 1 kohm: a switch that turns on only after sw crosses its rail lets the body
+       junction clamp sw 0.7 to 0.9 V past it, the input peak grows by about 0.8 V and VCR falls
+       to about 1
+     - high
+     - Anticipated turn-on. The comparator's unbalance is switched by its own switch's state, so
+       an off switch is asked on a margin Von before the rail. No capacitance is added on sw.
+     - steady prints sw_over_high_v and sw_over_low_v; rows function_tt and vcr_1v5 (run at every
+       corner, not met: the first cut overshoots about 0.8 V at each rail)
+   * - F2
+     - cold start with no bias current: a common-gate comparator output falls to "on", both
+       switches close and short the reservoir
+     - high
+     - ready from the bias holds gn low and gp high below half the nominal bias current, and
+       keepers hold the comparator outputs off with no bias
+     - bias_start prints the gate states while ready is low (run, gn stays under 0.11 V at tt);
+       coldstart_1v8 (run, not met). The planted fault that disables the bias start-up is not
+       built yet (pending)
+   * - F3
+     - 1.8 V peak at ss_cold with the bias off: the passive output is near 1.5 V, under a 1.6 V
+       minimum for the control blocks
+     - high
+     - every control block works from vdda 1.35 V at ss_cold, native devices allowed in the bias,
+       and bias_start ramps vdda only to 1.4 V
+     - bias_startup at every corner (run); passive_1v8, the output with the bias held off at
+       1.8 V peak, at every corner (run); coldstart_1v8 at every corner (run, not met)
+   * - F4
+     - cold start from an EMF step: the coil envelope rings with the reservoir and vout overshoots
+       past the 5 V gate rating (4.9 V at 1.8 V peak into 1 kohm, 6.3 V at 2.0 V peak into 5 kohm)
+     - high
+     - shunt clamp from vdda to vss in the start-up block, conducting by about 4.4 V
+     - project row vout_max_1v8 (coldstart at every corner, run); 2.0 V peak into 5 kohm is not
+       run yet (pending)
+   * - F5
+     - a cold-start count judged over too short a tail passes a crest crossing at cycle 195
+     - medium
+     - 300 cycles, threshold 1.5 times the asked input peak, a short waveform fails
+     - measurement tests with a crest-crossing case and a truncated file (run)
+   * - F6
+     - 2.0 V peak: MN's turn-off kicks sw through Cgd, or body current re-triggers the comparator,
+       giving 2 or 3 extra pulses a cycle
+     - high
+     - a latch per switch ignores its comparator from its own turn-off until the other switch
+       has conducted
+     - steady prints gn_pulses_per_cycle and gp_pulses_per_cycle; reverse_2v0 (run, not met)
+   * - F7
+     - 2.0 V peak: driver_p draws MP's gate charge through Cgs from the vout pin, which counts as
+       reverse charge
+     - high
+     - switch sizes near 300 um and 1000 um, and the reverse charge split into the turn-on window
+       and the end of conduction so the share can be tracked
+     - steady prints reverse_turn_on_pct and reverse_end_pct; reverse_2v0 (run, not met)
+   * - F8
+     - 10 mismatch samples at 2.0 V: an offset sigma of 5 mV is 2 ns of turn-off timing, so most
+       seed sets fail
+     - medium
+     - offset sigma at most 2 mV per comparator, pair and mirrors sized from the kit's mismatch
+       coefficients
+     - reverse_2v0_mismatch (run, not met); the 100-sample make target is not built (pending)
+   * - F9
+     - drawn core: pgnd and vss both tap the substrate, extraction joins them and LVS fails
+     - high
+     - power stage in its own substrate region with a pgnd tap ring
+     - not built yet: the core is not drawn (pending)
+   * - F10
+     - turn-off against a 7 mV/ns ramp, not a step: 30 uA branches give about 4 ns at tt and
+       5.5 ns at ss_cold
+     - medium
+     - delay budget stated for a 7 mV/ns ramp, gain after the common-gate stage, offset sized from
+       the delay
+     - comparator_ramp bench at tt and ss_cold (run, figures in the README)
+   * - F11
+     - comparator_p's sense branch draws from sw, so iq read at vdda alone is low
+     - medium
+     - comparator_p senses sw through its own port sw_sense, and iq_ua adds the current into
+       sw_sense
+     - measurement test with a known split (run); iq_1v5 (run)
+   * - B1
+     - cold start from 0 V at 1.8 V peak, ss_cold: MP's drain junction is the emitter of a vertical
+       PNP into the grounded substrate, and MN's drain injects electrons that the n-well ring at
+       vdda collects, so less of the junction current reaches vout than the MOS models say
+     - high
+     - the benches add the kit's vertical PNP and an estimated lateral NPN beside the IP
+       (power_parasitics), and coldstart_1v8 must hold with them
+     - coldstart, steady and passive carry power_parasitics at every corner; passive_1v8 (run).
+       The high side starts through a native NMOS diode, whose n+ regions the PNP does not have
+
+Not taken: measuring the input by its fundamental amplitude. A square input caps VCR at pi/2, so
+the input peak is read as the peak of the terminal voltage.

@@ -1,0 +1,248 @@
+"""Figures of the easvdr benches, computed from the waveforms that the decks write."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+WINDOW_CYCLES = 10
+COLDSTART_CYCLES = 300
+COLDSTART_VCR = 1.5
+MIN_POINTS_PER_CYCLE = 40
+
+
+class MeasureError(Exception):
+    pass
+
+
+# READING
+
+def read_rows(path, columns):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        text = handle.read()
+    if not text.endswith("\n"):
+        raise MeasureError(f"{path}: truncated, no final newline")
+    lines = text.splitlines()
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    header = lines[0].split()
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return header, data
+
+
+def read_table(path, columns):
+    header, data = read_rows(path, columns)
+    if len(data) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    table = {name: data[:, header.index(name)] for name in columns}
+    table["time"] = data[:, 0]
+    if np.any(np.diff(table["time"]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return table
+
+
+def read_record(path, names):
+    """Read the one-row record that a deck writes beside its waveform."""
+    header, data = read_rows(path, names)
+    if len(data) != 1:
+        raise MeasureError(f"{path}: {len(data)} rows, expected one")
+    return {name: float(data[0, header.index(name)]) for name in names}
+
+
+# WAVEFORM HELPERS
+
+def mean(time, value):
+    return np.trapezoid(value, time) / (time[-1] - time[0])
+
+
+def charge(time, current):
+    """Forward (positive) and reverse (negative) charge of a current."""
+    forward = np.trapezoid(np.clip(current, 0, None), time)
+    reverse = np.trapezoid(np.clip(-current, 0, None), time)
+    return forward, reverse
+
+
+def last_cycles(table, period, cycles):
+    """Cut the last whole cycles out of a table, and check the sampling."""
+    time = table["time"]
+    start = time[-1] - cycles * period
+    if time[0] > start + 1e-3 * period:
+        raise MeasureError(f"waveform covers {(time[-1] - time[0]) / period:.2f} cycles, needs {cycles}")
+    keep = time >= start
+    if np.count_nonzero(keep) < MIN_POINTS_PER_CYCLE * cycles:
+        raise MeasureError("too few points in the measured cycles")
+    return {name: value[keep] for name, value in table.items()}
+
+
+def rising_edges(time, value, level):
+    above = value > level
+    return time[1:][above[1:] & ~above[:-1]]
+
+
+def reverse_split(time, current):
+    """Reverse charge before and after the forward peak nearest to it.
+
+    Reverse charge before a conduction peak is drawn in the turn-on window,
+    after it at the end of conduction.
+    """
+    forward = np.clip(current, 0, None)
+    reverse = np.clip(-current, 0, None)
+    conducting = forward > 0.2 * forward.max()
+    starts = np.flatnonzero(conducting[1:] & ~conducting[:-1]) + 1
+    ends = np.flatnonzero(~conducting[1:] & conducting[:-1]) + 1
+    peaks = []
+    for start in starts:
+        later = ends[ends > start]
+        stop = later[0] if len(later) else len(time)
+        peaks.append(time[start + np.argmax(forward[start:stop])])
+    if not peaks:
+        return 0.0, 0.0
+    peaks = np.array(peaks)
+    nearest = peaks[np.argmin(np.abs(time[:, None] - peaks[None, :]), axis=1)]
+    before = np.where(time < nearest, reverse, 0.0)
+    after = np.where(time >= nearest, reverse, 0.0)
+    return np.trapezoid(before, time), np.trapezoid(after, time)
+
+
+# BENCHES
+
+def steady(folder):
+    record = read_record(os.path.join(folder, "search.txt"),
+                         ["run_count", "vin_last", "search_error", "cycle_period", "load_resistance"])
+    if abs(record["search_error"]) >= 0.01:
+        raise MeasureError(f"EMF search ended {100 * record['search_error']:+.2f}% off the asked "
+                           f"input peak after {record['run_count']:.0f} runs")
+    columns = ["v_acp", "i_acp", "v_sw", "v_out", "i_vout", "i_pgnd", "i_vdda", "i_sense", "v_gn", "v_gp"]
+    table = read_table(os.path.join(folder, "steady.txt"), columns)
+    period = record["cycle_period"]
+    window = last_cycles(table, period, WINDOW_CYCLES)
+    time = window["time"]
+
+    vin_peak = (window["v_acp"].max() - window["v_acp"].min()) / 2
+    vout = mean(time, window["v_out"])
+    power_in = mean(time, window["v_acp"] * window["i_acp"])
+    power_out = mean(time, window["v_out"] ** 2) / record["load_resistance"]
+    if power_in <= 0:
+        raise MeasureError("input power is not positive: reversed current sign at acp")
+
+    shares = {}
+    for path, current in (("n", window["i_pgnd"]), ("p", window["i_vout"])):
+        forward, reverse = charge(time, current)
+        if forward <= 0:
+            raise MeasureError(f"no forward charge on the {path} path")
+        turn_on, end = reverse_split(time, current)
+        shares[path] = (reverse / forward, turn_on / forward, end / forward)
+    worse = max(shares, key=lambda path: shares[path][0])
+
+    drive = window["v_out"]
+    gn_pulses = len(rising_edges(time, window["v_gn"] - drive / 2, 0.0))
+    gp_pulses = len(rising_edges(time, drive / 2 - window["v_gp"], 0.0))
+
+    figures = {
+        "vcr": vout / vin_peak,
+        "pce_pct": 100 * power_out / power_in,
+        "reverse_pct": 100 * shares[worse][0],
+        "iq_ua": 1e6 * (mean(time, window["i_vdda"]) + mean(time, window["i_sense"])),
+        "vin_peak": vin_peak,
+        "vout": vout,
+        "sw_over_high_v": float(np.max(window["v_sw"] - window["v_out"])),
+        "sw_over_low_v": float(np.max(-window["v_sw"])),
+        "gn_pulses_per_cycle": gn_pulses / WINDOW_CYCLES,
+        "gp_pulses_per_cycle": gp_pulses / WINDOW_CYCLES,
+        "reverse_n_pct": 100 * shares["n"][0],
+        "reverse_p_pct": 100 * shares["p"][0],
+        "reverse_turn_on_pct": 100 * shares[worse][1],
+        "reverse_end_pct": 100 * shares[worse][2],
+    }
+    return figures
+
+
+def cycles_to_hold(cycle_means, threshold):
+    """First cycle after which every cycle's mean stays at or above the threshold."""
+    below = np.flatnonzero(np.asarray(cycle_means) < threshold)
+    return int(below[-1] + 1) if len(below) else 0
+
+
+def coldstart(folder):
+    record = read_record(os.path.join(folder, "search.txt"),
+                         ["run_count", "vin_last", "search_error", "cycle_period", "asked_peak"])
+    if abs(record["search_error"]) >= 0.01:
+        raise MeasureError(f"EMF search ended {100 * record['search_error']:+.2f}% off the asked input peak")
+    table = read_table(os.path.join(folder, "coldstart.txt"), ["v_out"])
+    period = record["cycle_period"]
+    time = table["time"]
+    if time[0] > 1e-3 * period or time[-1] < (COLDSTART_CYCLES - 1e-3) * period:
+        raise MeasureError(f"cold start covers {time[-1] / period:.1f} cycles, needs {COLDSTART_CYCLES}")
+    cycle_means = []
+    for cycle in range(COLDSTART_CYCLES):
+        keep = (time >= cycle * period) & (time <= (cycle + 1) * period)
+        if np.count_nonzero(keep) < 8:
+            raise MeasureError(f"cycle {cycle + 1}: too few points")
+        cycle_means.append(mean(time[keep], table["v_out"][keep]))
+    return {
+        "cycles": cycles_to_hold(cycle_means, COLDSTART_VCR * record["asked_peak"]),
+        "vout_max": float(table["v_out"].max()),
+        "vout_end": cycle_means[-1],
+    }
+
+
+def bias_start(folder):
+    table = read_table(os.path.join(folder, "bias_start.txt"),
+                       ["i_ibn", "i_ibp", "v_ready", "v_vdda", "v_gn", "v_gp"])
+    time = table["time"]
+    settled = time >= time[-1] - 0.2 * (time[-1] - time[0])
+    absent = table["v_ready"] < table["v_vdda"] / 2
+    figures = {
+        "ibias_ua": 1e6 * min(mean(time[settled], table["i_ibn"][settled]),
+                              mean(time[settled], table["i_ibp"][settled])),
+        "ready_v": float(table["v_ready"][-1]),
+    }
+    if np.any(absent):
+        figures["gn_max_absent_v"] = float(table["v_gn"][absent].max())
+        figures["gp_low_absent_v"] = float((table["v_vdda"] - table["v_gp"])[absent].max())
+    return figures
+
+
+BENCHES = {"steady": steady, "coldstart": coldstart, "bias_start": bias_start}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m easvdr.measure {{{'|'.join(BENCHES)}}} [folder]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"measure {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"measure {argv[1]}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

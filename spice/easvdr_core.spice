@@ -1,0 +1,29 @@
+.include power_stage.spice
+.include startup.spice
+.include comparator.spice
+.include driver.spice
+
+.subckt easvdr_core sw sw_sense vout pgnd vdda vdrv vss ibn ibp ready
+
+* bias lines, ibn becomes the PMOS gate line and ibp the NMOS one
+xbias ibn ibp vdda vss comparator_bias
+
+* comparators
+xcomparator_n sw vdda vss ibn ibp on_n request_n comparator_n
+xcomparator_p sw_sense vdda vss ibn ibp on_p request_p comparator_p
+
+* drivers, each armed by the other switch
+xdriver_n request_n on_p ready vdrv vss gn on_n driver_n
+xdriver_p request_p on_n ready vdrv vss gp on_p driver_p
+
+* switches and start-up
+xpower sw vout pgnd gn gp power_stage
+xstartup sw vout pgnd vdda vss startup
+
+* estimated wiring, removed once drawn
+Cwire_gn gn vss 40f
+Cwire_gp gp vss 80f
+Cwire_request_n request_n vss 5f
+Cwire_request_p request_p vss 5f
+
+.ends easvdr_core

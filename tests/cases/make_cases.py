@@ -1,0 +1,124 @@
+"""Writes the waveform cases of tests/cases. Run from the project root: python3 tests/cases/make_cases.py"""
+
+import os
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+PERIOD = 1 / 13.56e6
+POINTS_PER_CYCLE = 50
+STEADY_COLUMNS = ["v_acp", "i_acp", "v_sw", "v_out", "i_vout", "i_pgnd", "i_vdda", "i_sense", "v_gn", "v_gp"]
+
+
+def write(folder, name, scale, columns, cut=None, scale_name="t"):
+    os.makedirs(os.path.join(HERE, folder), exist_ok=True)
+    names = list(columns)
+    lines = [" ".join([scale_name] + names)]
+    for row in range(len(scale)):
+        lines.append(" ".join(f"{value:.6e}" for value in [scale[row]] + [columns[n][row] for n in names]))
+    text = "\n".join(lines) + "\n"
+    if cut is not None:
+        text = text[:cut]
+    with open(os.path.join(HERE, folder, name), "w") as handle:
+        handle.write(text)
+
+
+def search_record(folder, error=0.004, rload=1000.0, asked=1.5):
+    record = {"emf_last": [1.7], "vin_last": [asked * (1 + error)], "search_error": [error],
+              "cycle_period": [PERIOD], "load_resistance": [rload], "asked_peak": [asked]}
+    write(folder, "search.txt", [2.0], record, scale_name="run_count")
+
+
+def half_sine_pulses(time, peak, phase):
+    """Forward current pulses on one half of each cycle."""
+    wave = np.sin(2 * np.pi * time / PERIOD + phase)
+    return peak * np.clip(wave, 0, None)
+
+
+def steady_base(cycles=10.5):
+    time = np.arange(int(cycles * POINTS_PER_CYCLE) + 1) * PERIOD / POINTS_PER_CYCLE + 5e-6
+    acp = 1.5 * np.sin(2 * np.pi * time / PERIOD)
+    columns = {
+        "v_acp": acp,
+        "i_acp": acp / 1000.0,
+        "v_sw": 1.275 + acp,
+        "v_out": 0.75 * acp,
+        "i_vout": half_sine_pulses(time, 8e-3, 0.0),
+        "i_pgnd": half_sine_pulses(time, 8e-3, np.pi),
+        "i_vdda": np.full_like(time, 100e-6),
+        "i_sense": np.zeros_like(time),
+        "v_gn": np.zeros_like(time),
+        "v_gp": np.full_like(time, 2.55),
+    }
+    return time, columns
+
+
+def add_reverse(time, current, share, before_peak):
+    """Add a reverse pulse of the given share of forward charge, next to each forward peak."""
+    forward = np.trapezoid(np.clip(current, 0, None), time)
+    peaks = time[np.flatnonzero((current[1:-1] > current[:-2]) & (current[1:-1] >= current[2:])) + 1]
+    offset = -0.32 * PERIOD if before_peak else 0.32 * PERIOD
+    width = 0.03 * PERIOD
+    pulse = np.zeros_like(time)
+    for peak in peaks:
+        pulse += np.exp(-0.5 * ((time - peak - offset) / width) ** 2)
+    pulse_charge = np.trapezoid(pulse, time)
+    scale = share * forward / pulse_charge
+    return current - scale * pulse
+
+
+def main():
+    # resistive divider: 250 ohm over 750 ohm, fed a sine, efficiency 75 %
+    time, columns = steady_base()
+    search_record("divider", rload=750.0)
+    write("divider", "steady.txt", time, columns)
+
+    # the same with the current at acp reversed
+    reversed_columns = dict(columns, i_acp=-columns["i_acp"])
+    search_record("reversed_sign", rload=750.0)
+    write("reversed_sign", "steady.txt", time, reversed_columns)
+
+    # cut inside a line
+    search_record("truncated", rload=750.0)
+    write("truncated", "steady.txt", time, columns, cut=20000)
+
+    # only five cycles
+    short_time, short_columns = steady_base(cycles=5)
+    search_record("short", rload=750.0)
+    write("short", "steady.txt", short_time, short_columns)
+
+    # reverse charge: 2 % on the NMOS path before its peak, 1 % on the PMOS path after
+    time, columns = steady_base()
+    worse_n = dict(columns,
+                   i_pgnd=add_reverse(time, columns["i_pgnd"], 0.02, before_peak=True),
+                   i_vout=add_reverse(time, columns["i_vout"], 0.01, before_peak=False))
+    search_record("reverse_n_worse")
+    write("reverse_n_worse", "steady.txt", time, worse_n)
+    worse_p = dict(columns,
+                   i_pgnd=add_reverse(time, columns["i_pgnd"], 0.01, before_peak=True),
+                   i_vout=add_reverse(time, columns["i_vout"], 0.02, before_peak=False))
+    search_record("reverse_p_worse")
+    write("reverse_p_worse", "steady.txt", time, worse_p)
+
+    # quiescent current: 100 uA into vdda, pulses averaging 30 uA into sw_sense
+    time, columns = steady_base()
+    phase = np.mod(time / PERIOD, 1.0)
+    sense = np.where(phase < 0.25, 120e-6, 0.0)
+    iq_columns = dict(columns, i_sense=sense)
+    search_record("iq_split")
+    write("iq_split", "steady.txt", time, iq_columns)
+
+    # cold start: the output crosses 2.7 V on a crest at cycle 195 and falls back
+    cold_time = np.arange(300 * 20 + 1) * PERIOD / 20
+    cycle = cold_time / PERIOD
+    level = 2.6 * (1 - np.exp(-cycle / 40))
+    crest = 0.25 * np.exp(-0.5 * ((cycle - 197) / 4) ** 2)
+    late = np.where(cycle > 230, 0.4 * (1 - np.exp(-(cycle - 230) / 5)), 0.0)
+    write("coldstart_crest", "coldstart.txt", cold_time, {"v_out": level + crest + late})
+    record = {"emf_last": [2.0], "vin_last": [1.8], "search_error": [0.002],
+              "cycle_period": [PERIOD], "asked_peak": [1.8]}
+    write("coldstart_crest", "search.txt", [2.0], record, scale_name="run_count")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,90 @@
+import os
+
+import pytest
+
+from easvdr import measure
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def test_divider_efficiency():
+    figures = measure.steady(case("divider"))
+    assert figures["pce_pct"] == pytest.approx(75.0, abs=0.3)
+    assert figures["vin_peak"] == pytest.approx(1.5, abs=0.01)
+
+
+def test_reversed_current_sign_is_caught():
+    with pytest.raises(measure.MeasureError, match="reversed current sign"):
+        measure.steady(case("reversed_sign"))
+
+
+def test_truncated_waveform_is_rejected():
+    with pytest.raises(measure.MeasureError, match="truncated"):
+        measure.steady(case("truncated"))
+
+
+def test_short_waveform_is_rejected():
+    with pytest.raises(measure.MeasureError, match="needs 10"):
+        measure.steady(case("short"))
+
+
+def test_missing_waveform_fails():
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.coldstart(case("divider"))
+
+
+@pytest.mark.parametrize("name, worse, better", [("reverse_n_worse", "reverse_n_pct", "reverse_p_pct"),
+                                                  ("reverse_p_worse", "reverse_p_pct", "reverse_n_pct")])
+def test_reverse_share_takes_the_worse_path(name, worse, better):
+    figures = measure.steady(case(name))
+    assert figures["reverse_pct"] == pytest.approx(2.0, abs=0.2)
+    assert figures["reverse_pct"] == figures[worse]
+    assert figures[better] == pytest.approx(1.0, abs=0.15)
+
+
+def test_reverse_split_by_window():
+    turn_on = measure.steady(case("reverse_n_worse"))
+    assert turn_on["reverse_turn_on_pct"] == pytest.approx(2.0, abs=0.2)
+    assert turn_on["reverse_end_pct"] < 0.2
+    end = measure.steady(case("reverse_p_worse"))
+    assert end["reverse_end_pct"] == pytest.approx(2.0, abs=0.3)
+    assert end["reverse_turn_on_pct"] < 0.5
+
+
+def test_iq_adds_vdda_and_sense():
+    figures = measure.steady(case("iq_split"))
+    assert figures["iq_ua"] == pytest.approx(130.0, abs=2.0)
+
+
+def test_coldstart_crest_crossing_does_not_count():
+    figures = measure.coldstart(case("coldstart_crest"))
+    assert figures["cycles"] > 200
+    assert figures["cycles"] == pytest.approx(232, abs=3)
+
+
+def test_cycles_to_hold():
+    assert measure.cycles_to_hold([1, 2, 3, 3, 3], 2.5) == 2
+    assert measure.cycles_to_hold([3, 1, 3, 1, 3], 2.5) == 4
+    assert measure.cycles_to_hold([3, 3, 3], 2.5) == 0
+    assert measure.cycles_to_hold([1, 1, 1], 2.5) == 3
+
+
+def test_garbled_line_fails(tmp_path):
+    (tmp_path / "search.txt").write_text(open(os.path.join(case("divider"), "search.txt")).read())
+    lines = open(os.path.join(case("divider"), "steady.txt")).read().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    (tmp_path / "steady.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.steady(str(tmp_path))
+
+
+def test_search_that_missed_fails(tmp_path):
+    text = open(os.path.join(case("divider"), "search.txt")).read().replace("4.000000e-03", "1.500000e-02")
+    (tmp_path / "search.txt").write_text(text)
+    (tmp_path / "steady.txt").write_text(open(os.path.join(case("divider"), "steady.txt")).read())
+    with pytest.raises(measure.MeasureError, match="EMF search"):
+        measure.steady(str(tmp_path))

@@ -1,0 +1,104 @@
+# easvdr
+
+easvdr is a 13.56 MHz active voltage doubler rectifier on SKY130 for the inductive power receiver
+of a PMIC. The receiving coil drives the switching node sw through an external flying capacitor.
+An NMOS active diode (MN) clamps sw to ground on the negative half cycle and a PMOS active diode
+(MP) passes sw to the output on the positive one, so the output reaches about twice the input
+peak. Each switch has a common-gate comparator with unbalanced bias currents, whose offset turns
+the switch off early by its own delay, and a second sensing path that asks for turn-on before sw
+reaches the rail. A latch in each driver lets a switch turn on once per conduction of the other.
+A beta-multiplier bias feeds both comparators, everything runs from the output, and start-up
+devices beside the switches bring the output up from 0 V.
+
+The circuit is a first cut. It switches actively but does not yet meet the specification's main
+figure: both switches turn on late, so the body junctions clamp sw about 0.8 V past its rails. The
+results below say where it stands, and `signoff/pending` lists every open row.
+
+```
+ coil (EMF, L, R, Ct)   CF 4.7n        +---------------- easvdr ------------------------+
+ o---/\/\--UUU--||--o---||---+-- sw ---| power_stage  MN: pgnd-sw   MP: sw-vout          |-- vout --+-- Cres 2.2n
+    acp (input terminal)     |         | startup  MND, native MPD, clamp                  |          +-- Rload
+                             |         | comparator_n -> driver_n (latch) -> gn          |
+                             +-sw_sense| comparator_p -> driver_p (latch) -> gp          |
+                                       | easvdr_bias: beta multiplier -> ibn, ibp, ready |
+                                       +-------------------------------------------------+
+```
+
+## Results
+
+Every figure is from the schematic (no block is drawn yet), with the kit's vertical PNP and an
+estimated lateral NPN beside the IP in the coil benches. "CI run" means `signoff run
+signoff/easvdr.toml` as CI calls it; its report is `build/signoff/easvdr/report.json`.
+
+RESULTS_TABLE
+
+The comparator_ramp bench (`make comparator`, not run in CI) drives each comparator and its driver
+with a 7 mV/ns ramp behind 10 ohm and prints the time from the input's zero crossing to the gate's
+mid level, which the offset is meant to bring near zero:
+
+| Corner | toff_n_ns | toff_p_ns |
+|---|---|---|
+| tt | RAMP_TT_N | RAMP_TT_P |
+| ss_cold | RAMP_SS_N | RAMP_SS_P |
+
+## Blocks and ports
+
+| Block | File | Function |
+|---|---|---|
+| Power stage | `spice/power_stage.spice` | MN 300/0.5 um from pgnd to sw, MP 1000/0.5 um from sw to vout |
+| Start-up | `spice/startup.spice` | MND, a native NMOS diode from sw to vout, and the shunt clamp from vdda to vss |
+| Comparators | `spice/comparator.spice` | bias lines, comparator_n and comparator_p |
+| Drivers | `spice/driver.spice` | arming latch, interlock and tapered inverters per switch |
+| Bias | `spice/easvdr_bias.spice` | beta multiplier with start-up, ibn, ibp and ready |
+| Core | `spice/easvdr_core.spice` | comparators, drivers, power stage and start-up, the unit to be drawn |
+| Top | `spice/easvdr.spice` | core and bias |
+
+| Port | Direction | Function |
+|---|---|---|
+| sw | inout | switching node, to the flying capacitor |
+| sw_sense | input | comparator_p's connection to sw, joined to sw at the pad |
+| vout | output | rectified output, the PMOS path only |
+| pgnd | inout | power ground, the NMOS path only |
+| vdda | input | supply of bias, comparators and clamp, joined to vout at the pad |
+| vdrv | input | driver supply, joined to vout at the pad |
+| vss | input | ground of every control circuit, joined to pgnd at the pad |
+
+`spice/power_parasitics.spice` models the bipolars that the MOS models leave out. Benches place it
+beside the IP, so the drawn core can still be compared with its schematic.
+
+## Benches
+
+| Bench | Deck | Prints |
+|---|---|---|
+| steady | `benches/steady.sp` | vcr, pce_pct, reverse_pct, iq_ua, and without limits vin_peak, vout, sw overshoot past each rail, gate pulses per cycle and reverse charge by window |
+| coldstart | `benches/coldstart.sp` | cycles, vout_max |
+| passive | `benches/passive.sp` | the steady figures with the bias held off (vout is the row passive_1v8) |
+| bias_start | `benches/bias_start.sp` | ibias_ua, ready_v, the gate states while ready is low |
+| comparator_ramp | `benches/comparator_ramp.sp` | toff_n_ns, toff_p_ns |
+
+The coil benches find the EMF by proportional correction over short runs, each continuing from the
+last one's end state, until the input peak is within 1% of the asked one, and fail after six runs.
+`easvdr/measure.py` computes the figures from what the decks write and fails on a missing,
+garbled, truncated or short waveform. Its tests are in `tests/`, with inputs in `tests/cases/`.
+
+## Set-up and use
+
+The project needs the `signoff` command on PATH, as installed on this kind of machine, together
+with ngspice and the SKY130 kit under PDK_ROOT. `signoff run` judges every row of
+`signoff/easvdr.toml` at every corner. Only a last line that reads SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
+
+On a fresh machine, two commands do all the set-up:
+
+```
+make steady    # main job: the steady bench at tt, 1.5 V peak, printing its figures
+make test      # measurement tests, then signoff run on every configuration, then the pending list
+```
+
+Both create the Python environment in `.venv` (numpy, scipy, matplotlib, pytest) on first use.
+`make coldstart`, `make passive`, `make bias_start` and `make comparator` run the other benches at
+one corner. CI runs `.ci/run`, which installs make and python3-venv and then calls `make test`.
+
+## Run times
+
+WALL_TIMES

@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 WINDOW_CYCLES = 10
+MAX_DRIFT_PCT = 2.0
 COLDSTART_CYCLES = 300
 COLDSTART_VCR = 1.5
 MIN_POINTS_PER_CYCLE = 40
@@ -140,6 +141,12 @@ def steady(folder):
 
     vin_peak = (window["v_acp"].max() - window["v_acp"].min()) / 2
     vout = mean(time, window["v_out"])
+    first = time <= time[0] + period
+    last = time >= time[-1] - period
+    vout_rms = np.sqrt(mean(time, window["v_out"] ** 2))
+    drift_pct = 100 * (mean(time[last], window["v_out"][last]) - mean(time[first], window["v_out"][first])) / vout_rms
+    if abs(drift_pct) > MAX_DRIFT_PCT:
+        raise MeasureError(f"output drifts {drift_pct:+.2f}% over the measured cycles, not in steady state")
     power_in = mean(time, window["v_acp"] * window["i_acp"])
     power_out = mean(time, window["v_out"] ** 2) / record["load_resistance"]
     if power_in <= 0:
@@ -165,6 +172,7 @@ def steady(folder):
         "iq_ua": 1e6 * (mean(time, window["i_vdda"]) + mean(time, window["i_sense"])),
         "vin_peak": vin_peak,
         "vout": vout,
+        "vout_drift_pct": drift_pct,
         "sw_over_high_v": float(np.max(window["v_sw"] - window["v_out"])),
         "sw_over_low_v": float(np.max(-window["v_sw"])),
         "gn_pulses_per_cycle": gn_pulses / WINDOW_CYCLES,

@@ -32,6 +32,11 @@ def test_short_waveform_is_rejected():
         measure.steady(case("short"))
 
 
+def test_drifting_output_is_rejected():
+    with pytest.raises(measure.MeasureError, match="not in steady state"):
+        measure.steady(case("drifting"))
+
+
 def test_missing_waveform_fails():
     with pytest.raises(measure.MeasureError, match="missing"):
         measure.coldstart(case("divider"))

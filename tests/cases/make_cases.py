@@ -108,6 +108,12 @@ def main():
     search_record("iq_split")
     write("iq_split", "steady.txt", time, iq_columns)
 
+    # the divider with its output falling 5 % over the window
+    time, columns = steady_base()
+    sag = 1 - 0.05 * (time - time[0]) / (time[-1] - time[0])
+    search_record("drifting", rload=750.0)
+    write("drifting", "steady.txt", time, dict(columns, v_out=columns["v_out"] * sag + 2.0 * sag))
+
     # cold start: the output crosses 2.7 V on a crest at cycle 195 and falls back
     cold_time = np.arange(300 * 20 + 1) * PERIOD / 20
     cycle = cold_time / PERIOD

@@ -30,16 +30,40 @@ Every figure is from the schematic (no block is drawn yet), with the kit's verti
 estimated lateral NPN beside the IP in the coil benches. "CI run" means `signoff run
 signoff/easvdr.toml` as CI calls it; its report is `build/signoff/easvdr/report.json`.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| function_tt, VCR at 1.5 V peak, 1 kohm | at least 1.6 | no value (EMF search 9.1% off) | | |
+| vcr_1v5 | at least 1.6 | no value | no value (time step) | 1.16 |
+| pce_1v5 | at least 65% | no value | no value (time step) | 67.0% |
+| reverse_2v0 | at most 3% | 22.5% | no value (time step) | 19.4% |
+| reverse_2v0_mismatch, 10 samples at tt | at most 3% | 24.1% (the one sample in steady state) | | |
+| coldstart_1v8, cycles | at most 200 | 300 (never held) | no value (time step) | 300 (never held) |
+| vout_max_1v8 | at most 5.0 V | 0.88 V | no value (time step) | 1.13 V |
+| iq_1v5 | at most 200 uA | no value | | |
+| bias_startup | at least 2 uA | 6.77 uA | 3.45 uA | 9.67 uA |
+| passive_1v8, output with the bias held off | at least 1.35 V | 1.86 V | 1.76 V | 1.96 V |
+| model_agreement | at most 3 points | not built | | |
+
+These are from one run of `signoff run signoff/easvdr.toml` on the committed circuit (schematic),
+with the figures computed again from its waveforms by the committed `easvdr/measure.py`, which
+rejects an output that still drifts. "No value" is a run that failed:
+the EMF search ended more than 1% off the asked input peak after six runs, the output still
+drifted, or ngspice stopped on a time step that was too small. At ff_hot and 1.5 V peak the same
+run printed an overshoot of 0.61 V past vout and 0.70 V below pgnd, and iq_ua of 150 uA.
+
+The best VCR seen at tt is about 1.20, in scratch coil-bench runs with a fixed EMF near 1.4 V
+(schematic, not a committed bench). `doc/failures/` keeps a note on each design failure met so
+far, with its cause and fix, and on those still open.
 
 The comparator_ramp bench (`make comparator`, not run in CI) drives each comparator and its driver
 with a 7 mV/ns ramp behind 10 ohm and prints the time from the input's zero crossing to the gate's
-mid level, which the offset is meant to bring near zero:
+mid level, which the offset is meant to bring near zero. These figures are from `make comparator`
+on the committed circuit (schematic):
 
 | Corner | toff_n_ns | toff_p_ns |
 |---|---|---|
-| tt | RAMP_TT_N | RAMP_TT_P |
-| ss_cold | RAMP_SS_N | RAMP_SS_P |
+| tt | -0.26 | 0.91 |
+| ss_cold | 0.31 | 4.31 |
 
 ## Blocks and ports
 
@@ -101,4 +125,6 @@ one corner. CI runs `.ci/run`, which installs make and python3-venv and then cal
 
 ## Run times
 
-WALL_TIMES
+Wall times on one ngspice thread, from the CI run above on 8 cores with up to eight runs at once:
+the steady bench at tt took 3 min 47 s and the cold start at tt 7 min 31 s (targets 4 and 12
+min). The whole spec check took 12 min. WHOLE_CI

@@ -1,6 +1,9 @@
-# Time step failure in the bench's PNP model (open)
+# Time step failures in the coil benches (open)
 
-One steady run at ss_cold and 2.0 V peak stopped with "Timestep too small" at an internal node of
-one of the 36 kit PNP instances in `power_parasitics`. The run gives no figure and its row fails.
-The instances are identical and in parallel; one device with a matching area factor would give
-ngspice fewer nodes to solve, and has not been tried.
+Several coil-bench runs stop with "Timestep too small": in one CI run, steady at ss_cold (1.5 and
+2.0 V peak), the cold start at ss_cold, and four of the ten mismatch samples at tt. The node named
+is either an internal node of one of the 36 kit PNP instances in `power_parasitics` or the branch
+of the vdda probe. The run then gives no figure and its row fails. Both happen while sw is clamped
+by a body junction, so they may go with the late switching. One PNP instance with a matching area
+factor, in place of 36 in parallel, would give ngspice fewer nodes to solve, and has not been
+tried.

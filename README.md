@@ -127,4 +127,4 @@ one corner. CI runs `.ci/run`, which installs make and python3-venv and then cal
 
 Wall times on one ngspice thread, from the CI run above on 8 cores with up to eight runs at once:
 the steady bench at tt took 3 min 47 s and the cold start at tt 7 min 31 s (targets 4 and 12
-min). The whole spec check took 12 min. WHOLE_CI
+min). The whole spec check took 12 min. The whole of `.ci/run` on a clean clone took 12 min 7 s on 8 cores (target 30 min).

@@ -25,5 +25,10 @@ Attempts, each run at tt on the coil bench with a fixed EMF:
    early path gated at the output instead of by a pass device. The PMOS path's reverse charge fell
    to 11%. No change in overshoot.
 
+4. The wells of comparator_p's early pass devices moved from vdda to their sources, to remove
+   their body effect. The early node then followed sw from about 1.5 V instead of 1.8 V, and
+   neither the overshoot nor VCR changed, because the driver still takes about 1.1 ns at vdrv
+   2.25 V from the request to MP's gate. This change was not kept in the committed circuit.
+
 The next step is a turn-off pair whose gain node rests within tens of mV of its trip point at every
 current, so turn-off lands on the zero crossing and sw slews at the coil's own 1 V/ns.

@@ -13,7 +13,7 @@ xmnd pgnd pgnd sw pgnd sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4
 * A p+ diode here would be the emitter of the vertical PNP into the grounded
 * substrate and lose most of its current there, so the high side uses an n+
 * device in the substrate, which only sw below vout reverse-biases.
-* 10 x 20 um: vout 1.8 V from 1.8 V peak at ss_cold with the bipolars in
+* 10 x 20 um: passive vout 1.76 V at 1.8 V peak, ss_cold, with the bipolars in
 xmpd sw sw vout pgnd sky130_fd_pr__nfet_05v0_nvt w=20 l=0.9 m=10
 + ad=15 as=15 pd=41.5 ps=41.5
 

@@ -12,3 +12,7 @@ drain at sw and source at vout. Its n+ regions sit in the substrate and are neve
 by sw rising, and it clamps sw to vout before MP's junction conducts much. The same scratch run
 gave 1.83 V at ss_cold with the bipolars in. The committed bench `passive` holds this case as the
 row passive_1v8 (bias held off, EMF searched for 1.8 V peak), which gave 1.76 V at ss_cold on the schematic (`signoff sim signoff/easvdr.toml passive --corner ss_cold`).
+
+The bench model keeps each MOS drain junction and adds the kit PNP beside it, so the emitter
+current is counted twice and the substrate share is an estimate: the kit PNP carries about five
+times the MOS junction's current at the same voltage, so it takes most of the junction current.

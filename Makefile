@@ -1,4 +1,3 @@
-# easvdr: benches through the signoff command, measurement tests, CI entry
 
 VENV := .venv
 PYTHON := $(VENV)/bin/python

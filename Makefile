@@ -1,4 +1,3 @@
-
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF := signoff

@@ -27,8 +27,8 @@ results below say where it stands, and `signoff/pending` lists every open row.
 ## Results
 
 Every figure is from the schematic (no block is drawn yet), with the kit's vertical PNP and an
-estimated lateral NPN beside the IP in the coil benches. "CI run" means `signoff run
-signoff/easvdr.toml` as CI calls it; its report is `build/signoff/easvdr/report.json`.
+estimated lateral NPN beside the IP in the coil benches. A run of `signoff run` writes its report
+to `build/signoff/easvdr/report.json`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -46,8 +46,7 @@ signoff/easvdr.toml` as CI calls it; its report is `build/signoff/easvdr/report.
 
 These are from one run of `signoff run signoff/easvdr.toml` on the committed circuit (schematic),
 with the figures computed again from its waveforms by the committed `easvdr/measure.py`, which
-rejects an output that still drifts. "No value" is a run that failed:
-the EMF search ended more than 1% off the asked input peak after six runs, the output still
+rejects an output that still drifts. "No value" is a run that failed: the EMF search ended more than 1% off the asked input peak after six runs, the output still
 drifted, or ngspice stopped on a time step that was too small. At ff_hot and 1.5 V peak the same
 run printed an overshoot of 0.61 V past vout and 0.70 V below pgnd, and iq_ua of 150 uA.
 

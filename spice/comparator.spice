@@ -99,7 +99,7 @@ xkeep_early early vdda vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.13 
 
 * clamp of x one replica drop above the trip of the gain stage
 xreplica_gain replica replica vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=2.4 as=2.4 pd=9 ps=9 ; matches the gain device
-xreplica_top clamp clamp replica vdda sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 ad=2.4 as=2.4 pd=9 ps=9 ; wide, so the clamp holds x above the gain trip
+xreplica_top clamp clamp replica vdda sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 ad=2.4 as=2.4 pd=9 ps=9 ; wide to lower the stack, which still leaves its sink no headroom below vdda 2.3 V
 xclamp vss clamp x vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2.4 as=2.4 pd=9 ps=9 ; narrow, carries the sense excess while the switch conducts
 
 * gain stage, trips at twice the replica current

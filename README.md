@@ -50,8 +50,8 @@ rejects an output that still drifts. "No value" is a run that failed: the EMF se
 drifted, or ngspice stopped on a time step that was too small. At ff_hot and 1.5 V peak the same
 run printed an overshoot of 0.61 V past vout and 0.70 V below pgnd, and iq_ua of 150 uA.
 
-The best VCR seen at tt is about 1.20, in scratch coil-bench runs with a fixed EMF near 1.4 V
-(schematic, not a committed bench). `doc/failures/` keeps a note on each design failure met so
+The best VCR seen at tt is about 1.2, in scratch coil-bench runs of 1.5 us with a fixed EMF near
+1.4 V (schematic, not a committed bench), whose output had not fully settled. `doc/failures/` keeps a note on each design failure met so
 far, with its cause and fix, and on those still open.
 
 The comparator_ramp bench (`make comparator`, not run in CI) drives each comparator and its driver

@@ -2,7 +2,8 @@
 
 In the coil bench at tt both switches turn on after sw has crossed the rail, so both body junctions
 clamp sw about 0.8 V beyond it and the input peak grows by that much. The best VCR reached is about
-1.2 (scratch runs with a fixed EMF near 1.4 to 1.7 V), against 1.6.
+1.2 (scratch runs of 1.5 us with a fixed EMF near 1.4 to 1.7 V, whose output had not fully
+settled), against 1.6.
 
 The chain has three parts, each measured in scratch runs:
 

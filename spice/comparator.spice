@@ -26,7 +26,7 @@ xsource_clamp clamp vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=6 as=
 xsource_early early vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=6 as=6 pd=21 ps=21 ; pulls early up while sw is high
 
 * common-gate pair for turn-off
-xref a a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21 ps=21 ; 10/1 um, 1 mV offset sigma with its pair, little capacitance on sw
+xref a a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21 ps=21 ; 10/1 um, little capacitance on sw; offset spread not simulated yet
 xsense x a sw vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21 ps=21 ; matches the reference device
 xcap_a vss a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=35 l=20 ad=3 as=3 pd=11 ps=11 ; about 2 pF against the kick from sw
 
@@ -114,7 +114,7 @@ xkeep_x x vdda vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 
 xkeep_y y vss vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; long, overridden by the bias
 
 * output, high while either path asks for turn-on
-* the early inverter trips high in the swing, so Von follows vdda
+* the early inverter trips low in the swing, so MP is asked on well before sw reaches vdda
 xearly_b_p early_b early vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=1.2 as=1.2 pd=5 ps=5 ; weak pull-up sets a low trip on early
 xearly_b_n early_b early vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; strong side of the skewed inverter
 xout_py out y vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; small NAND input

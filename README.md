@@ -46,13 +46,14 @@ to `build/signoff/easvdr/report.json`.
 
 These are from one run of `signoff run signoff/easvdr.toml` on the committed circuit (schematic),
 with the figures computed again from its waveforms by the committed `easvdr/measure.py`, which
-rejects an output that still drifts. "No value" is a run that failed: the EMF search ended more than 1% off the asked input peak after six runs, the output still
-drifted, or ngspice stopped on a time step that was too small. At ff_hot and 1.5 V peak the same
+rejects an output that still drifts. "No value" is a run that failed: the EMF search ended more
+than 1% off the asked input peak after six runs, the output still drifted, or ngspice stopped on a
+time step that was too small. At ff_hot and 1.5 V peak the same
 run printed an overshoot of 0.61 V past vout and 0.70 V below pgnd, and iq_ua of 150 uA.
 
 The best VCR seen at tt is about 1.2, in scratch coil-bench runs of 1.5 us with a fixed EMF near
-1.4 V (schematic, not a committed bench), whose output had not fully settled. `doc/failures/` keeps a note on each design failure met so
-far, with its cause and fix, and on those still open.
+1.4 V (schematic, not a committed bench), whose output had not fully settled. `doc/failures/`
+keeps a note on each design failure met so far, with its cause and fix, and on those still open.
 
 The comparator_ramp bench (`make comparator`, not run in CI) drives each comparator and its driver
 with a 7 mV/ns ramp behind 10 ohm and prints the time from the input's zero crossing to the gate's
@@ -124,6 +125,7 @@ one corner. CI runs `.ci/run`, which installs make and python3-venv and then cal
 
 ## Run times
 
-Wall times on one ngspice thread, from the CI run above on 8 cores with up to eight runs at once:
-the steady bench at tt took 3 min 47 s and the cold start at tt 7 min 31 s (targets 4 and 12
-min). The whole spec check took 12 min. The whole of `.ci/run` on a clean clone took 12 min 7 s on 8 cores (target 30 min).
+Wall times on one ngspice thread, from the signoff run above on 8 cores with up to eight runs at
+once: the steady bench at tt took 3 min 47 s and the cold start at tt 7 min 31 s (targets 4 and 12
+min), and its spec check took 12 min. The last run of the whole of `.ci/run` on a clean clone took
+12 min 39 s on 8 cores (target 30 min).

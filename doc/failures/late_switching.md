@@ -8,8 +8,8 @@ settled), against 1.6.
 The chain has three parts, each measured in scratch runs:
 
 - Turn-off lands 2 to 7 ns after the current's zero crossing, later in the coil bench than on the
-  comparator_ramp bench, because the gain node of the turn-off pair rests on its clamp well below
-  the gain stage's trip point and is charged by a few uA.
+  comparator_ramp bench, because the gain node of the turn-off pair rests on its clamp hundreds of
+  mV from the gain stage's trip point and is charged by a few uA.
 - The reverse current left at turn-off (5 to 15 mA) slews sw to the other rail at 2 to 6 V/ns.
 - The early path and the driver together need about 1.5 ns from the Von trip to the gate
   threshold (the driver alone 0.64 ns for MN and 0.81 ns for MP on a step), so at those slews sw

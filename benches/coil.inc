@@ -19,9 +19,4 @@ vvdrv out vdrv 0
 vpgnd 0 pgnd 0
 vvss 0 vss 0
 
-* RESERVOIR AND LOAD
-cres out cres_esr 2.2n ic={vout_start}
-rres_esr cres_esr 0 50m
-rload out 0 {rload}
-
 xparasitics sw vout pgnd vdda power_parasitics

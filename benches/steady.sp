@@ -9,8 +9,9 @@ easvdr steady state at the asked input peak
 .csparam fsw = {fsw}
 .csparam rload_ohm = {rload}
 
-vamp amp 0 dc {1.15*vdd}
+vamp amp 0 dc {1.27324*vdd}
 .include coil.inc
+.include reservoir.inc
 xdut sw sw_sense vout pgnd vdda vdrv vss easvdr
 
 .save v(acp) i(vacp) v(sw) v(out) i(vvout) i(vpgnd) i(vvdda) i(vsense)
@@ -27,9 +28,12 @@ let max_runs = 6
 
 * EMF SEARCH
 * Each run continues from the last one's end state: the transient is paused,
-* the EMF corrected in proportion to the input peak, and resumed.
+* the EMF corrected in proportion to the input peak, and resumed. The first
+* guess is the fundamental of a square wave of the asked peak, and each step
+* is held within 10% so that the output never drops below the level at which
+* the control works.
 let runs = 0
-let emf = 1.15*vasked
+let emf = 1.27324*vasked
 let error = 1
 let t_end = first_cycles*period
 stop when time > $&t_end
@@ -48,7 +52,14 @@ while runs < max_runs
     end
   end
   if runs < max_runs
-    let emf = emf*vasked/vin
+    let ratio = vasked/vin
+    if ratio > 1.1
+      let ratio = 1.1
+    end
+    if ratio < 0.9
+      let ratio = 0.9
+    end
+    let emf = emf*ratio
     alter vamp dc = $&emf
     delete all
     let t_end = t_end + more_cycles*period

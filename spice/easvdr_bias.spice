@@ -78,6 +78,12 @@ xmn_kick_casp casp start_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2
 + ad=2.25 as=2.25 pd=8 ps=8                   $ casp carries nearly 20 pF of gate
 
 * READY DETECTOR
+* ready needs both the bias current and vdda. xmn_level sees vdda through
+* the divider, less the sink current in the top resistors, so it trips at
+* 1.6 Vgs plus about 0.4 V from the sink, which rises with temperature. The
+* two slopes cancel between ss_cold and ff_hot and hold the rising level
+* near 1.6 V. xmp_hyst shorts xrhyst once trip falls, which takes about
+* 0.1 V off the falling level.
 xmp_sense sense_tail pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=2
 + ad=30 as=60 pd=82 ps=164                   $ half of xmp_ref
 xmp_sense_cas sense casp sense_tail vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=8 nf=2
@@ -87,8 +93,17 @@ xmp_trip trip_tail pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2
 + ad=7.5 as=7.5 pd=22 ps=22                  $ 0.3 uA load
 xmp_trip_cas trip casp trip_tail vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8
 + ad=7.5 as=7.5 pd=22 ps=22                  $ cascode density
-xmn_trip trip sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2
+xmn_trip trip sense trip_low vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2
 + ad=7.5 as=7.5 pd=22 ps=22                  $ threshold sets the trip point
+xmn_level trip_low level vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2
++ ad=7.5 as=7.5 pd=22 ps=22                  $ Vgs at the trip current sets the supply level
+xmn_level_sink level ng vss vss sky130_fd_pr__nfet_05v0_nvt w=10 l=8
++ ad=7.5 as=7.5 pd=22 ps=22                  $ quarter of xmn_ref, 1.3 uA at tt
+xrhyst vdda hyst_mid vss sky130_fd_pr__res_high_po_0p35 l=34   $ 0.1 V of hysteresis
+xrtop hyst_mid level vss sky130_fd_pr__res_high_po_0p35 l=273  $ with xrhyst, 0.4 V drop from the sink at tt
+xrbottom level vss vss sky130_fd_pr__res_high_po_0p35 l=512    $ divider gain of 1.6 on Vgs
+xmp_hyst hyst_mid trip vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
++ ad=3 as=3 pd=10 ps=10                       $ on-resistance small against xrhyst
 xmp_clear trip start vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1
 + ad=2.25 as=2.25 pd=8 ps=8                   $ holds ready low until start is released
 xmp_ready ready trip vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1

@@ -11,6 +11,13 @@ MAX_DRIFT_PCT = 2.0
 COLDSTART_CYCLES = 300
 COLDSTART_VCR = 1.5
 MIN_POINTS_PER_CYCLE = 40
+SWITCHING_CYCLES = 3
+SWITCHING_CURRENT_TOLERANCE = 0.02
+QUICK_TURN_OFF = 2e-9
+# Gate levels at which MN and MP conduct 0.1 uA per square at tt (scratch DC sweep of the
+# switches). They move by about 0.15 V over the corners, which is tens of ps on a gate edge.
+GATE_THRESHOLD_N = 0.8
+GATE_THRESHOLD_P = 1.0
 
 
 class MeasureError(Exception):
@@ -98,6 +105,36 @@ def last_cycles(table, period, cycles):
 def rising_edges(time, value, level):
     above = value > level
     return time[1:][above[1:] & ~above[:-1]]
+
+
+def crossings(time, value, level, rising, arm):
+    """Times at which value crosses level in one direction.
+
+    A crossing counts only once value has been past arm, on the other side of
+    level, since the last one, so ringing near the level is not counted twice.
+    """
+    times = []
+    armed = False
+    for index in range(1, len(time)):
+        before, after = value[index - 1], value[index]
+        if (before < arm) if rising else (before > arm):
+            armed = True
+        crossed = (before < level <= after) if rising else (before > level >= after)
+        if armed and crossed:
+            share = (level - before) / (after - before)
+            times.append(time[index - 1] + share * (time[index] - time[index - 1]))
+            armed = False
+    return np.array(times)
+
+
+def nearest_after(events, moments, earliest, latest):
+    """For each moment, the event lying between moment+earliest and moment+latest closest to it."""
+    found = []
+    for moment in moments:
+        near = events[(events >= moment + earliest) & (events <= moment + latest)]
+        if len(near):
+            found.append(near[np.argmin(np.abs(near - moment))] - moment)
+    return np.array(found)
 
 
 def reverse_split(time, current):
@@ -216,22 +253,99 @@ def coldstart(folder):
 
 def bias_start(folder):
     table = read_table(os.path.join(folder, "bias_start.txt"),
-                       ["i_ibn", "i_ibp", "v_ready", "v_vdda", "v_gn", "v_gp"])
+                       ["i_ibn", "i_ibp", "v_ready", "v_vdda", "v_gn", "v_gp", "plateau"])
     time = table["time"]
-    settled = time >= time[-1] - 0.2 * (time[-1] - time[0])
-    absent = table["v_ready"] < table["v_vdda"] / 2
-    figures = {
-        "ibias_ua": 1e6 * min(mean(time[settled], table["i_ibn"][settled]),
-                              mean(time[settled], table["i_ibp"][settled])),
-        "ready_v": float(table["v_ready"][-1]),
-    }
+    vdda = table["v_vdda"]
+    marked = np.flatnonzero(table["plateau"] > 0.5)
+    if len(marked) < 2 or np.any(np.diff(marked) != 1):
+        raise MeasureError("the waveform marks no single 1.4 V plateau")
+    plateau_start, plateau_end = time[marked[0]], time[marked[-1]]
+    if time[-1] <= plateau_end:
+        raise MeasureError("the waveform ends on the plateau, before the supply sweep")
+
+    # bias current at the end of the plateau
+    settled = (time >= plateau_end - 0.2 * (plateau_end - plateau_start)) & (time <= plateau_end)
+    if np.count_nonzero(settled) < 2:
+        raise MeasureError("too few points at the end of the plateau")
+    figures = {"ibias_ua": 1e6 * min(mean(time[settled], table["i_ibn"][settled]),
+                                     mean(time[settled], table["i_ibp"][settled]))}
+
+    # ready levels on the supply sweep
+    sweep = time > plateau_end
+    margin = table["v_ready"][sweep] - vdda[sweep] / 2
+    rises = crossings(time[sweep], margin, 0.0, True, -0.3)
+    if len(rises) == 0:
+        raise MeasureError("ready never rises on the supply sweep")
+    falls = crossings(time[sweep], margin, 0.0, False, 0.3)
+    falls = falls[falls > rises[0]]
+    if len(falls) == 0:
+        raise MeasureError("ready never falls on the supply sweep")
+    figures["ready_rise_v"] = float(np.interp(rises[0], time, vdda))
+    figures["ready_fall_v"] = float(np.interp(falls[0], time, vdda))
+
+    absent = table["v_ready"] < vdda / 2
     if np.any(absent):
         figures["gn_max_absent_v"] = float(table["v_gn"][absent].max())
-        figures["gp_low_absent_v"] = float((table["v_vdda"] - table["v_gp"])[absent].max())
+        figures["gp_low_absent_v"] = float((vdda - table["v_gp"])[absent].max())
     return figures
 
 
-BENCHES = {"steady": steady, "coldstart": coldstart, "bias_start": bias_start}
+def switching(folder):
+    record = read_record(os.path.join(folder, "search.txt"),
+                         ["run_count", "emf_last", "search_error", "cycle_period", "target_current"])
+    if abs(record["search_error"]) >= SWITCHING_CURRENT_TOLERANCE:
+        raise MeasureError(f"EMF search ended {100 * record['search_error']:+.2f}% off the output "
+                           f"current after {record['run_count']:.0f} runs")
+    columns = ["v_acp", "i_acp", "v_sw", "v_out", "i_vout", "i_pgnd", "i_vdrv", "v_gn", "v_gp"]
+    table = read_table(os.path.join(folder, "switching.txt"), columns)
+    period = record["cycle_period"]
+    window = last_cycles(table, period, SWITCHING_CYCLES)
+    time = window["time"]
+    vout = mean(time, window["v_out"])
+    coil = window["i_acp"]
+    arm = 0.2 * np.max(np.abs(coil))
+
+    # the coil current flows out of sw while MN conducts and into it while MP does
+    end_n = crossings(time, coil, 0.0, True, -arm)
+    end_p = crossings(time, coil, 0.0, False, arm)
+    reach_low = crossings(time, window["v_sw"], 0.0, False, vout / 2)
+    reach_high = crossings(time, window["v_sw"] - window["v_out"], 0.0, True, -vout / 2)
+
+    # gate events, MN on with gn high and MP on with gp low
+    level_p = vout - GATE_THRESHOLD_P
+    on_n = crossings(time, window["v_gn"], GATE_THRESHOLD_N, True, GATE_THRESHOLD_N / 2)
+    off_n = crossings(time, window["v_gn"], GATE_THRESHOLD_N, False, GATE_THRESHOLD_N * 1.5)
+    on_p = crossings(time, window["v_gp"], level_p, False, level_p + GATE_THRESHOLD_P / 2)
+    off_p = crossings(time, window["v_gp"], level_p, True, level_p - GATE_THRESHOLD_P / 2)
+
+    figures = {}
+    half = period / 2
+    for name, ends, reaches, ons, offs in (("n", end_n, reach_low, on_n, off_n),
+                                           ("p", end_p, reach_high, on_p, off_p)):
+        turn_off = nearest_after(offs, ends, -half / 2, half / 2)
+        landing = nearest_after(ons, reaches, -half / 2, half / 2)
+        if len(turn_off) == 0 or len(landing) == 0:
+            raise MeasureError(f"the {name} switch has no gate edge near its current's zero "
+                               f"crossing or near sw reaching its rail")
+        quick = sum(np.any((offs > on) & (offs <= on + QUICK_TURN_OFF)) for on in ons)
+        figures[f"toff_{name}_ns"] = 1e9 * float(np.mean(turn_off))
+        figures[f"toff_{name}_late_ns"] = 1e9 * float(np.max(turn_off))
+        figures[f"landing_{name}_ns"] = 1e9 * float(np.mean(landing))
+        figures[f"landing_{name}_late_ns"] = 1e9 * float(np.max(landing))
+        figures[f"g{name}_rises_per_cycle"] = len(ons) / SWITCHING_CYCLES
+        figures[f"quick_off_{name}"] = float(quick)
+
+    figures["sw_over_low_v"] = float(np.max(-window["v_sw"]))
+    figures["sw_over_high_v"] = float(np.max(window["v_sw"] - window["v_out"]))
+    figures["idrv_ua"] = 1e6 * mean(time, window["i_vdrv"])
+    figures["vin_peak"] = (window["v_acp"].max() - window["v_acp"].min()) / 2
+    figures["coil_peak_ma"] = 1e3 * float(np.max(np.abs(coil)))
+    figures["emf"] = record["emf_last"]
+    figures["current_error_pct"] = 100 * record["search_error"]
+    return figures
+
+
+BENCHES = {"steady": steady, "switching": switching, "coldstart": coldstart, "bias_start": bias_start}
 
 
 def main(argv):

@@ -1,62 +1,132 @@
 * LOGIC GATES
 
 .subckt driver_inverter a y vdd vss
-xp y a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3
-xn y a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+xp y a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5
+xn y a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3
 .ends driver_inverter
 
 .subckt driver_nand2 a b y vdd vss
-xpa y a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.8 as=1.8 pd=7 ps=7
-xpb y b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.8 as=1.8 pd=7 ps=7
-xna y a mid vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.8 as=1.8 pd=7 ps=7
-xnb mid b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.8 as=1.8 pd=7 ps=7
+xpa y a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5
+xpb y b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5
+xna y a mid vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5
+xnb mid b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5
 .ends driver_nand2
 
+.subckt driver_nand2_strong a b y vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9
+xpb y b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9
+xna y a mid vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=3 as=3 pd=11 ps=11
+xnb mid b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=3 as=3 pd=11 ps=11
+.ends driver_nand2_strong
+
+* y = NOT(stop_b AND (hold OR (request AND enable)))
+.subckt driver_drive request enable hold stop_b y vdd vss
+xp_stop y stop_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9
+xp_hold y hold mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=17 ps=17
+xp_request mid request vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=17 ps=17
+xp_enable mid enable vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=17 ps=17
+xn_stop y stop_b low vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=3 as=3 pd=11 ps=11
+xn_hold low hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=3 as=3 pd=11 ps=11
+xn_request low request set vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 ad=4.5 as=4.5 pd=16 ps=16
+xn_enable set enable vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 ad=4.5 as=4.5 pd=16 ps=16
+.ends driver_drive
+
 .subckt driver_nor2 a b y vdd vss
-xpa mid a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5
-xpb y b mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5
-xna y a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
-xnb y b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+xpa mid a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9
+xpb y b mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=1.2 as=1.2 pd=5 ps=5
+xna y a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3
+xnb y b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3
 .ends driver_nor2
 
 .subckt driver_nor3 a b c y vdd vss
-xpa mid1 a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.8 as=1.8 pd=7 ps=7
-xpb mid2 b mid1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.8 as=1.8 pd=7 ps=7
-xpc y c mid2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.8 as=1.8 pd=7 ps=7
-xna y a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
-xnb y b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
-xnc y c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+xpa mid1 a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.6 as=3.6 pd=13 ps=13
+xpb mid2 b mid1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.6 as=3.6 pd=13 ps=13
+xpc y c mid2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.6 as=3.6 pd=13 ps=13
+xna y a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3
+xnb y b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3
+xnc y c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3
 .ends driver_nor3
 
 
-* ARMING
+* CONTROL
 
-* armed is set once the other switch has conducted, or while ready is low, and
-* cleared once this switch is on. The switch may turn on only while armed (or
-* already commanded on), ready is high and the other switch is off. The hold
-* is taken from the command, not from the gate, so a request that falls and
-* rises again before the gate has moved cannot turn the switch back on.
-.subckt driver_arming other state on ready enable vdd vss
+* The switch turns on when request rises while armed, ready is high and the
+* other switch is off. armed is set while the other switch is on or ready is
+* low, and cleared once this switch is on, so a switch conducts once between
+* two conductions of the other. Once on, the switch stays on until cond has
+* risen and fallen (its forward current has passed the turn-off offset and come
+* back to it), or, if cond never rises, until the timeout. An early turn-on
+* therefore cannot arm its own turn-off.
+.subckt driver_control request cond other ready drive_b state vdd vss
+
+* arming
 xready_b ready ready_b vdd vss driver_inverter
 xset_b other ready_b set_b vdd vss driver_nor2
 xset set_b set vdd vss driver_inverter
 xarmed state armed_b armed vdd vss driver_nor2
 xarmed_b set armed armed_b vdd vss driver_nor2
-xhold armed on hold_b vdd vss driver_nor2
-xenable ready_b other hold_b enable vdd vss driver_nor3
-.ends driver_arming
+xenable armed_b ready_b other enable vdd vss driver_nor3
+
+* command latch, set through two gates from request
+xgo_b request enable go_b vdd vss driver_nand2
+xhold go_b hold_reset hold vdd vss driver_nand2
+xhold_reset hold stop_all_b hold_reset vdd vss driver_nand2
+xstop_all stop stop_late ready_b other stop_all vdd vss driver_or4
+xstop_all_b stop_all stop_all_b vdd vss driver_inverter
+xhold_b hold hold_b vdd vss driver_inverter
+
+* crossed latch, set once cond has held for about 1.5 ns
+* A detector can ring as cond rises, and a short low pulse then would turn the
+* switch off in mid conduction.
+xsettled cond settled vdd vss driver_blank
+xcrossed hold_b crossed_b crossed vdd vss driver_nor2
+xcrossed_b settled crossed crossed_b vdd vss driver_nor2
+
+* stop, fast path from cond
+xcond_b cond cond_b vdd vss driver_inverter
+xstop_b crossed cond_b stop_b vdd vss driver_nand2
+xstop stop_b stop vdd vss driver_inverter
+
+* timeout, if cond never rises
+xtimer hold timer vdd vss driver_timer
+xlate_b timer crossed_b late_b vdd vss driver_nand2
+xlate late_b stop_late vdd vss driver_inverter
+
+* drive, request and cond's fall each reach the taper through one gate
+xdrive request enable hold stop_b drive_b vdd vss driver_drive
+.ends driver_control
+
+.subckt driver_or4 a b c d y vdd vss
+xab a b ab_b vdd vss driver_nor2
+xcd c d cd_b vdd vss driver_nor2
+xy ab_b cd_b y vdd vss driver_nand2
+.ends driver_or4
+
+* rises about 1.5 ns after a rises at tt, falls at once with a
+.subckt driver_blank a y vdd vss
+xp slow a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; fast reset
+xn slow a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.8 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; starved, sets the delay
+xcap vss slow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=5 ps=5 ; delay capacitance
+xinv slow y vdd vss driver_inverter
+.ends driver_blank
+
+* rises about 15 ns after a rises at tt, falls at once with a
+.subckt driver_timer a y vdd vss
+xp slow a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; fast reset
+xn slow a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; starved, sets the delay
+xcap vss slow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=5 ps=5 ; delay capacitance
+xinv slow y vdd vss driver_inverter
+.ends driver_timer
 
 
 * LOW-SIDE DRIVER
 
-.subckt driver_n req other ready vdrv vss gn state
-xarming other state on ready enable vdrv vss driver_arming
-xgate req enable on_b vdrv vss driver_nand2
-xon on_b on vdrv vss driver_inverter
+.subckt driver_n request cond other ready vdrv vss gn state
+xcontrol request cond other ready drive_b state vdrv vss driver_control
 
 * taper to MN's 0.6 pF, about 5 per stage
-xstage1_p stage1 on_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=17 ps=17
-xstage1_n stage1 on_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9
+xstage1_p stage1 drive_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=17 ps=17
+xstage1_n stage1 drive_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9
 xstage2_p stage2 stage1 vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=70 l=0.5 nf=7 ad=26 as=28 pd=77 ps=82
 xstage2_n stage2 stage1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=35 l=0.5 nf=4 ad=12 as=14 pd=38 ps=44
 xfinal_p gn stage2 vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=75 as=80 pd=220 ps=234
@@ -72,14 +142,12 @@ Cwire_gn gn vss 20f
 
 * HIGH-SIDE DRIVER
 
-.subckt driver_p req other ready vdrv vss gp state
-xarming other state on ready enable vdrv vss driver_arming
-xgate req enable on_b vdrv vss driver_nand2
-xon on_b on vdrv vss driver_inverter
+.subckt driver_p request cond other ready vdrv vss gp state
+xcontrol request cond other ready drive_b state vdrv vss driver_control
 
 * taper to MP's 2 pF, about 5 per stage, gp low turns MP on
-xstage1_p stage1 on_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=17 ps=17
-xstage1_n stage1 on_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9
+xstage1_p stage1 drive_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=17 ps=17
+xstage1_n stage1 drive_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9
 xstage2_p stage2 stage1 vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.5 nf=4 ad=24 as=24 pd=70 ps=70
 xstage2_n stage2 stage1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.5 nf=2 ad=12 as=12 pd=35 ps=35
 xstage3_p stage3 stage2 vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=240 l=0.5 nf=24 ad=90 as=94 pd=264 ps=274

@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all steady coldstart passive bias_start comparator setup test measure-test signoff pending clean
+.PHONY: all steady coldstart passive bias_start comparator switching clamp setup test measure-test signoff pending clean
 
 all: steady
 
@@ -28,6 +28,14 @@ passive: $(PYTHON)
 
 bias_start: $(PYTHON)
 	$(SIGNOFF) sim signoff/easvdr.toml bias_start
+
+switching: $(PYTHON)
+	$(SIGNOFF) sim signoff/easvdr.toml switching --corner tt --at vdd=1.2
+	$(SIGNOFF) sim signoff/easvdr.toml switching --corner tt --at vdd=1.5
+	$(SIGNOFF) sim signoff/easvdr.toml switching --corner tt --at vdd=2.0
+
+clamp: $(PYTHON)
+	$(SIGNOFF) sim signoff/easvdr.toml clamp_iv
 
 comparator: $(PYTHON)
 	$(SIGNOFF) sim signoff/easvdr.toml comparator_ramp --corner tt

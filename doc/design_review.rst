@@ -102,5 +102,56 @@ quoted here come from the schematic at the corner named, in the runs that the RE
      - coldstart, steady and passive carry power_parasitics at every corner; passive_1v8 (run).
        The high side starts through a native NMOS diode, whose n+ regions the PNP does not have
 
+A third reading followed the first cut's runaway in the coil bench and gave the rows below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - 1.5 V peak, tt: the loaded tank's current crosses zero at 1.7 mA/ns (15 mV/ns across 9
+       ohm), twice a sine's slope, so timing sized on a sine current is wrong on the coil
+     - high
+     - the switching bench keeps the coil and holds only the output, with the EMF corrected on the
+       output current
+     - switching bench at tt, 1.5 V peak (run, budgets not met, figures in the README); 1.2 and
+       2.0 V peak and the other corners not yet run
+   * - R2
+     - 2.0 V peak: an early turn-on meets the turn-off offset the wrong way, turns off at once and
+       leaves the half cycle to the body junction
+     - high
+     - the driver turns a switch off only after cond (forward current above the offset) has risen,
+       held for about 1.5 ns and fallen, or after a timeout of about 15 ns, so an early turn-on
+       cannot arm its own turn-off
+     - switching bench counts quick_off_n and quick_off_p (run at tt, 1.5 V peak: none). The
+       timeout lets a switch that turned on early and whose sw never reached the rail carry
+       reverse current, seen in the switching bench (open)
+   * - R3
+     - 1.2 V peak: a Von that is a fixed fraction of vdda lands late at low output and early at high
+       output
+     - medium
+     - turn-on detectors with their own trip lines, a drop above vss for MN and a drop and a
+       resistor below vdda for MP, and a driver turn-on path of three gates
+     - switching bench landing at 1.5 V peak, tt (run, 0.8 ns late on a tank that runs away); 1.2
+       and 2.0 V peak not yet run
+   * - R4
+     - a clamp trip set by one kind of drop moves by more than the 11% window over the corners
+     - high
+     - trip of three gate-source drops plus a poly drop, mirrored 1:50 into the shunt
+     - row clamp_leak_4v0 at every corner (run); vout_max from a cold start at 2.0 V peak into 5
+       kohm not yet built (pending)
+   * - R5
+     - 2.0 V peak with 10 pF on sw returned to pgnd: each edge pushes 34 pC out of pgnd against its
+       forward direction
+     - medium
+     - no capacitor on sw beyond the switches, the start-up devices and the pad; each pF returned
+       to pgnd or vout costs 1.36% at 2.0 V peak
+     - steady at 2.0 V prints reverse charge by window; reverse_2v0 (run, not met)
+
 Not taken: measuring the input by its fundamental amplitude. A square input caps VCR at pi/2, so
 the input peak is read as the peak of the terminal voltage.

@@ -4,22 +4,26 @@ easvdr is a 13.56 MHz active voltage doubler rectifier on SKY130 for the inducti
 of a PMIC. The receiving coil drives the switching node sw through an external flying capacitor.
 An NMOS active diode (MN) clamps sw to ground on the negative half cycle and a PMOS active diode
 (MP) passes sw to the output on the positive one, so the output reaches about twice the input
-peak. Each switch has a common-gate comparator with unbalanced bias currents, whose offset turns
-the switch off early by its own delay, and a second sensing path that asks for turn-on before sw
-reaches the rail. A latch in each driver lets a switch turn on once per conduction of the other.
-A beta-multiplier bias feeds both comparators, everything runs from the output, and start-up
-devices beside the switches bring the output up from 0 V.
+peak. Each switch has two detectors. A turn-on detector asks for turn-on once sw comes within a
+gate-source drop of the rail, so the gate is up as sw arrives. A turn-off detector, a common-gate
+current comparator with an unbalanced bias, reports forward current above a small offset, and the
+switch turns off when that report falls. The driver latches the command, turns a switch on once
+per conduction of the other, and turns it off only after the turn-off report has risen and fallen,
+so an early turn-on cannot arm its own turn-off. A beta-multiplier bias feeds the detectors,
+everything runs from the output, and start-up devices beside the switches bring the output up from
+0 V.
 
-The circuit is a first cut. It switches actively but does not yet meet the specification's main
-figure: both switches turn on late, so the body junctions clamp sw about 0.8 V past its rails. The
-results below say where it stands, and `signoff/pending` lists every open row.
+The circuit does not yet meet the specification's main figure. The low side switches within about
+1 ns of its targets on the switching bench, but the high side's turn-off detector is about 2.5 ns
+late, and in the series-tuned coil that mistiming runs away. The results below say where it
+stands, and `signoff/pending` lists every open row.
 
 ```
  coil (EMF, L, R, Ct)   CF 4.7n        +---------------- easvdr ------------------------+
  o---/\/\--UUU--||--o---||---+-- sw ---| power_stage  MN: pgnd-sw   MP: sw-vout          |-- vout --+-- Cres 2.2n
     acp (input terminal)     |         | startup  MND, native MPD, clamp                  |          +-- Rload
-                             |         | comparator_n -> driver_n (latch) -> gn          |
-                             +-sw_sense| comparator_p -> driver_p (latch) -> gp          |
+                             |         | comparator_n_on/off -> driver_n (latch) -> gn   |
+                             +-sw_sense| comparator_p_on/off -> driver_p (latch) -> gp   |
                                        | easvdr_bias: beta multiplier -> ibn, ibp, ready |
                                        +-------------------------------------------------+
 ```
@@ -55,6 +59,23 @@ The best VCR seen at tt is about 1.2, in scratch coil-bench runs of 1.5 us with 
 1.4 V (schematic, not a committed bench), whose output had not fully settled. `doc/failures/`
 keeps a note on each design failure met so far, with its cause and fix, and on those still open.
 
+The switching bench (`make switching`) holds the output and drives sw from the coil. On the
+committed circuit at tt and 1.5 V peak (schematic) its EMF search ended 203% off the target output
+current after seven runs, so the bench printed no figure and failed, as it must. The same run's
+last three cycles, measured by `easvdr.measure` with the search check set aside in a scratch
+script that is not part of the project, give:
+
+| Figure | MN | MP | Budget |
+|---|---|---|---|
+| turn-off from the current's zero crossing | +1.55 ns | +3.0 ns | within 1 ns |
+| turn-on landing from sw reaching the rail | +0.82 ns | +0.84 ns | -0.3 to +0.1 ns |
+| overshoot past the rail | 0.84 V | 0.82 V | 0.1 V |
+| gate rises per cycle | 1 | 1 | 1 |
+
+The coil current peaked at 33 mA against about 10 mA, and vdrv drew 311 uA. With ideal stand-ins
+for the turn-off detectors (scratch only) the same control is stable, and
+`doc/failures/late_switching.md` records the attempts.
+
 The comparator_ramp bench (`make comparator`, not run in CI) drives each comparator and its driver
 with a 7 mV/ns ramp behind 10 ohm and prints the time from the input's zero crossing to the gate's
 mid level, which the offset is meant to bring near zero. These figures are from `make comparator`
@@ -62,8 +83,8 @@ on the committed circuit (schematic):
 
 | Corner | toff_n_ns | toff_p_ns |
 |---|---|---|
-| tt | -0.26 | 0.91 |
-| ss_cold | 0.31 | 4.31 |
+| tt | 0.10 | 2.42 |
+| ss_cold | 1.09 | 2.46 |
 
 ## Blocks and ports
 
@@ -71,8 +92,8 @@ on the committed circuit (schematic):
 |---|---|---|
 | Power stage | `spice/power_stage.spice` | MN 300/0.5 um from pgnd to sw, MP 1000/0.5 um from sw to vout |
 | Start-up | `spice/startup.spice` | MND, a native NMOS diode from sw to vout, and the shunt clamp from vdda to vss |
-| Comparators | `spice/comparator.spice` | bias lines, comparator_n and comparator_p |
-| Drivers | `spice/driver.spice` | arming latch, interlock and tapered inverters per switch |
+| Comparators | `spice/comparator.spice` | bias lines, turn-on and turn-off detectors of each switch |
+| Drivers | `spice/driver.spice` | arming, command and crossed latches, timeout, interlock and tapered inverters per switch |
 | Bias | `spice/easvdr_bias.spice` | beta multiplier with start-up, ibn, ibp and ready |
 | Core | `spice/easvdr_core.spice` | comparators, drivers, power stage and start-up, the unit to be drawn |
 | Top | `spice/easvdr.spice` | core and bias |
@@ -98,10 +119,16 @@ beside the IP, so the drawn core can still be compared with its schematic.
 | coldstart | `benches/coldstart.sp` | cycles, vout_max |
 | passive | `benches/passive.sp` | the steady figures with the bias held off (vout is the row passive_1v8) |
 | bias_start | `benches/bias_start.sp` | ibias_ua, ready_v, the gate states while ready is low |
+| switching | `benches/switching.sp` | per switch the turn-off error, turn-on landing, gate rises per cycle and quick turn-offs, the overshoot past each rail, idrv_ua, vin_peak, coil_peak_ma |
 | comparator_ramp | `benches/comparator_ramp.sp` | toff_n_ns, toff_p_ns |
+| clamp_iv | `benches/clamp_iv.sp` | leak_4v0_ua, hold_5v0_ma, trip_1ma_v |
 
-The coil benches find the EMF by proportional correction over short runs, each continuing from the
-last one's end state, until the input peak is within 1% of the asked one, and fail after six runs.
+The steady, coldstart and passive benches find the EMF by proportional correction over short runs,
+each continuing from the last one's end state, starting at 4/pi of the asked peak and moving at
+most 10% a run, until the input peak is within 1% of the asked one, and fail after six runs. The
+switching bench holds the output at 1.7 times the asked peak behind the reservoir's ESR and
+corrects the EMF on the output current instead, by a secant limited to 4% a run, within 2% after
+at most seven runs.
 `easvdr/measure.py` computes the figures from what the decks write and fails on a missing,
 garbled, truncated or short waveform. Its tests are in `tests/`, with inputs in `tests/cases/`.
 
@@ -120,8 +147,8 @@ make test      # measurement tests, then signoff run on every configuration, the
 ```
 
 Both create the Python environment in `.venv` (numpy, scipy, matplotlib, pytest) on first use.
-`make coldstart`, `make passive`, `make bias_start` and `make comparator` run the other benches at
-one corner. CI runs `.ci/run`, which installs make and python3-venv and then calls `make test`.
+`make switching` (tt at 1.2, 1.5 and 2.0 V peak), `make coldstart`, `make passive`,
+`make bias_start`, `make clamp` and `make comparator` run the other benches. CI runs `.ci/run`, which installs make and python3-venv and then calls `make test`.
 
 ## Run times
 

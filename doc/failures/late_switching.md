@@ -41,6 +41,67 @@ stage's trip; at vdda 1.35 V it cannot work at all. And at 5 uA the sense pair's
 100 uA/V, so on a ramp of 11 to 15 mV/ns its current overdrive grows by only about 1.5 uA/ns.
 Any gain node that needs several uA or hundreds of mV to trip takes several ns.
 
-The next step is a turn-off pair with more current (iq has about 80 uA of room) and a gain node that
-rests within tens of mV of its trip point at every current, with few fF on it, so turn-off lands on
-the zero crossing and sw slews at the coil's own 1 V/ns.
+## Second cut of the control
+
+The control was then rebuilt in separate parts, each checked on a short bench and then on the
+switching bench (`benches/switching.sp`, output held at 2.55 V, tt, 1.5 V peak):
+
+- Turn-on detectors of their own. comparator_n_on is a native common-gate device on a line one
+  long-NMOS drop above vss, comparator_p_on an NMOS whose gate is sw_sense and whose source sits
+  on a decoupled line a PMOS drop and a poly resistor below vdda. On a 1 V/ns ramp they trip at
+  about 1.0 V above vss and 1.2 V below vdda.
+- A driver latch that turns the switch off only once cond (forward current above the offset)
+  has risen, held for about 1.5 ns and fallen, or after a timeout of about 15 ns if it never
+  rises, so an early turn-on cannot arm its own turn-off and a ringing detector cannot end a
+  conduction.
+- A driver turn-on path of one complex gate and the taper. The request-to-gate delay fell from
+  1.5 to 0.7 ns for MN and to 0.9 ns for MP.
+- comparator_n_off, a common-gate current comparator whose gain node is held at its trip by a
+  clamp loop. With the first-cut driver it turns MN off -0.08, +0.61 and +1.11 ns from the zero
+  crossing at 0.78, 1.7 and 3.4 mA/ns (block bench, tt).
+- comparator_p_off, the same clamp loop with complementary devices and its gain node parked next
+  to the trip while MP is off: +1.76, +2.54 and +2.67 ns at the same slopes, valid 1.15 ns after
+  MP turns on.
+
+Attempts on the switching bench, tt, 1.5 V peak (scratch variants of the circuit, each a run of
+the committed bench on a copy of the project):
+
+6. The turn-on detectors and the new latch with both turn-off detectors replaced by ideal
+   stand-ins (10 mV offset, 0.5 ns delay). Stable: coil peak 10 mA, one gate rise per cycle,
+   turn-off +0.8 and +1.0 ns, landing +0.6 ns, overshoot 0.67 and 0.57 V.
+7. Real comparator_n_off with the ideal high-side stand-in and the faster turn-on path: coil peak
+   12.6 mA, one gate rise per cycle, turn-off +1.05 and +1.06 ns, landing +0.47 and +0.42 ns,
+   overshoot 0.64 and 0.60 V. The EMF search had not settled after seven runs.
+8. The high-side stand-in given 19 mV and 2.5 ns, or 40 mV and 2.5 ns: the tank runs away (coil
+   peak 28 to 31 mA, 1.33 gate rises per cycle).
+9. The first cut's common-gate PMOS pair with a follower clamp as comparator_p_off: runaway
+   (coil peak 33 mA). It took up to 12 ns after MP turned on before cond rose, and in one cycle
+   MP turned on early at 2.2 V, the current reversed before sw reached vout, cond never rose and
+   MP held 33 mA of reverse current until the timeout.
+10. That cut's gain node precharged while MP is off, with a 6 ns timeout. cond_p never rose and
+    both switches fell back to their body junctions. Not kept.
+11. A timeout of 3.3 ns with the ideal high-side stand-in: two gate rises per cycle. Not kept.
+12. The clamp-loop cut of comparator_p_off (the committed one): coil peak 16 mA with a glitch of
+    cond in one cycle that turned MP off at 12.7 mA. With the 1.5 ns hold on cond the glitch is
+    gone, one gate rise per cycle, but MP turns off +3.0 ns late and the tank runs away (coil
+    peak 33 mA). In the traces the sense gate line is kicked about 35 mV by the swing of the sense
+    device's well at every edge and recovers in about 16 ns, so the trip at turn-on sits near 80
+    mV, and the clamp holds the gain node about 150 mV from the detect trip at high current.
+13. The sense well moved to vdda against that kick: +3.1 ns, runaway. Wider sense devices, a
+    cap from sw_sense into the cascode's source (0.05 to 0.4 pF) and three times the sense current
+    each made the block bench 0.3 to 2 ns later. Not kept.
+14. An auto-zeroed detector (three capacitively coupled gain stages shorted to their trip while
+    MP is off, the input plate moved from vdda to sw_sense at release): +1.35 ns on the block
+    bench, valid 0.43 ns after MP turns on, but its offset is set by charge at release and moved
+    from -3 ns to +1.7 ns with a fraction of a fF. In the whole circuit 1.67 gate rises per
+    cycle. Not kept.
+15. Reverse-current detectors that end a conduction whose cond never rose once sw passes 45 mV
+    the wrong way: with the real detectors still a runaway, with the ideal high-side stand-in
+    1.67 gate rises per cycle. Not kept.
+
+So the remaining fault is comparator_p_off, whose decision is about 2.5 ns slower than the low
+side's, together with a low side that can take several ns after turn-on before cond rises at a
+small current. The system tolerates a high-side detector of about 0.5 ns and 10 mV and not one
+of 2.5 ns. The next cut should keep the sense gate line stiff (a buffered line, or a replica of
+the kick), keep the gain stage off its rail so the clamp sits within tens of mV of the trip, and
+park both decision nodes so cond is valid within 1 ns at a few mA.

@@ -36,28 +36,31 @@ to `build/signoff/easvdr/report.json`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt, VCR at 1.5 V peak, 1 kohm | at least 1.6 | no value (EMF search 9.1% off) | | |
-| vcr_1v5 | at least 1.6 | no value | no value (time step) | 1.16 |
-| pce_1v5 | at least 65% | no value | no value (time step) | 67.0% |
-| reverse_2v0 | at most 3% | 22.5% | no value (time step) | 19.4% |
-| reverse_2v0_mismatch, 10 samples at tt | at most 3% | 24.1% (the one sample in steady state) | | |
-| coldstart_1v8, cycles | at most 200 | 300 (never held) | no value (time step) | 300 (never held) |
-| vout_max_1v8 | at most 5.0 V | 0.88 V | no value (time step) | 1.13 V |
-| iq_1v5 | at most 200 uA | no value | | |
-| bias_startup | at least 2 uA | 6.77 uA | 3.45 uA | 9.67 uA |
-| passive_1v8, output with the bias held off | at least 1.35 V | 1.86 V | 1.76 V | 1.96 V |
+| function_tt, VCR at 1.5 V peak, 1 kohm | at least 1.6 | no value (time step) | | |
+| vcr_1v5 | at least 1.6 | no value (time step) | no value (time step) | 1.20 |
+| pce_1v5 | at least 65% | no value (time step) | no value (time step) | 70.1% |
+| reverse_2v0 | at most 3% | no value (time step) | no value (time step) | no value (EMF search 3.4% off) |
+| reverse_2v0_mismatch, 10 samples at tt | at most 3% | no value (time step, every sample) | | |
+| coldstart_1v8, cycles | at most 200 | no value (time step) | no value (time step) | no value (EMF search 12.7% off) |
+| vout_max_1v8 | at most 5.0 V | no value (time step) | no value (time step) | no value |
+| iq_1v5 | at most 200 uA | no value (time step) | | |
+| bias_startup | at least 2 uA | 7.42 uA | 4.12 uA | 10.70 uA |
+| passive_1v8, output with the bias held off | at least 1.35 V | 1.88 V | 1.78 V | 1.94 V |
+| clamp_leak_4v0, clamp current at 4.0 V | at most 1 uA | 0.387 uA | 0.242 uA | 0.629 uA |
+| vcr_1v2_stretch | at least 1.5 | 0.78 | 0.72 | 0.90 |
 | model_agreement | at most 3 points | not built | | |
 
-These are from one run of `signoff run signoff/easvdr.toml` on the committed circuit (schematic),
-with the figures computed again from its waveforms by the committed `easvdr/measure.py`, which
-rejects an output that still drifts. "No value" is a run that failed: the EMF search ended more
-than 1% off the asked input peak after six runs, the output still drifted, or ngspice stopped on a
-time step that was too small. At ff_hot and 1.5 V peak the same
-run printed an overshoot of 0.61 V past vout and 0.70 V below pgnd, and iq_ua of 150 uA.
+These are from the `signoff run signoff/easvdr.toml` inside one run of `.ci/run` on a clean clone
+of the committed circuit (schematic, clamp_leak_4v0 on the start-up block alone). "No value" is a
+run that failed: ngspice stopped on a time step that was too small (`doc/failures/bench_pnp_timestep.md`),
+or the EMF search ended more than 1% off the asked input peak after six runs. The ff_hot run at
+1.5 V peak, the one steady run at that peak that gave figures, also printed reverse_pct 12.0%,
+iq_ua 191 uA, 0.59 V of overshoot past vout and 0.66 V below pgnd, and one gate pulse per switch
+and cycle. At 1.2 V peak the output stayed under the level at which ready rises, so neither switch
+was driven and VCR stayed under 1.
 
-The best VCR seen at tt is about 1.2, in scratch coil-bench runs of 1.5 us with a fixed EMF near
-1.4 V (schematic, not a committed bench), whose output had not fully settled. `doc/failures/`
-keeps a note on each design failure met so far, with its cause and fix, and on those still open.
+`doc/failures/` keeps a note on each design failure met so far, with its cause and fix, and on
+those still open.
 
 The switching bench (`make switching`) holds the output and drives sw from the coil. On the
 committed circuit at tt and 1.5 V peak (schematic) its EMF search ended 203% off the target output
@@ -152,7 +155,8 @@ Both create the Python environment in `.venv` (numpy, scipy, matplotlib, pytest)
 
 ## Run times
 
-Wall times on one ngspice thread, from the signoff run above on 8 cores with up to eight runs at
-once: the steady bench at tt took 3 min 47 s and the cold start at tt 7 min 31 s (targets 4 and 12
-min), and its spec check took 12 min. The last run of the whole of `.ci/run` on a clean clone took
-12 min 39 s on 8 cores (target 30 min).
+The run of `.ci/run` behind the results above (clean clone, 8 cores) took 25 min 18 s (target 30 min),
+of which the spec check took 24 min 57 s. In that run the steady and cold-start benches at tt
+stopped early on a too small time step, so it gives no wall time for them. The last complete runs
+at tt, on one ngspice thread in the signoff run of the first cut, took 3 min 47 s for the steady
+bench and 7 min 31 s for the cold start (targets 4 and 12 min).

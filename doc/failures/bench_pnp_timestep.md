@@ -7,3 +7,15 @@ of the vdda probe. The run then gives no figure and its row fails. Both happen w
 by a body junction, so they may go with the late switching. One PNP instance with a matching area
 factor, in place of 36 in parallel, would give ngspice fewer nodes to solve, and has not been
 tried.
+
+With the second cut of the control, the CI run on the committed circuit stopped this way on the
+branch of the vdda probe in steady at tt and ss_cold (1.5 and 2.0 V peak), in all ten mismatch
+samples and in the cold start at tt and ss_cold, most in the first EMF run (steady at tt at 1.72
+us, with the EMF at 1.91 V). At that point the coil carried 35 mA, sw stood 0.68 V above vout on
+MP's body junction and 4.9 mA flowed into vdda. The stop therefore goes with the runaway of the
+tank. Which path carries the current into vdda has not been found. The switching bench, whose
+output is held, ran to its end.
+
+A scratch run of steady at tt with comparator_p_off taken back to its first cut stopped the same
+way, at 5.26 us in the third EMF run, so the high-side detector's clamp loop alone does not cause
+it.

@@ -1,10 +1,9 @@
 """Writes the bias_ready cases of tests/cases. Run from the project root: python3 tests/cases/make_bias_cases.py"""
 
-import os
-
 import numpy as np
 
-HERE = os.path.dirname(os.path.abspath(__file__))
+import make_cases
+
 STEP = 0.5e-6
 RISE_LEVEL = 1.62
 FALL_LEVEL = 1.50
@@ -14,17 +13,8 @@ EDGE = 2e-6
 SUPPLY = [(0.0, 0.0), (10e-6, 0.0), (60e-6, 1.3), (150e-6, 1.3), (330e-6, 2.1), (350e-6, 2.1), (570e-6, 1.1)]
 
 
-def write(folder, name, time, columns, cut=None):
-    os.makedirs(os.path.join(HERE, folder), exist_ok=True)
-    names = list(columns)
-    lines = [" ".join(["time"] + names)]
-    for row in range(len(time)):
-        lines.append(" ".join(f"{value:.8e}" for value in [time[row]] + [columns[n][row] for n in names]))
-    text = "\n".join(lines) + "\n"
-    if cut is not None:
-        text = text[:cut]
-    with open(os.path.join(HERE, folder, name), "w") as handle:
-        handle.write(text)
+def write(folder, time, columns, cut=None):
+    make_cases.write(folder, "bias_start.txt", time, columns, cut=cut, scale_name="time", digits=8)
 
 
 def crossing_time(level, first, last):
@@ -62,18 +52,18 @@ def base():
 def main():
     # ready rises at 1.62 V and falls at 1.50 V
     time, columns = base()
-    write("bias_ready", "bias_start.txt", time, columns)
+    write("bias_ready", time, columns)
 
     # ready held low through the sweep
-    write("bias_ready_never", "bias_start.txt", time, dict(columns, v_ready=np.zeros_like(time)))
+    write("bias_ready_never", time, dict(columns, v_ready=np.zeros_like(time)))
 
     # ready rises and stays high down to 1.1 V
     rise = crossing_time(RISE_LEVEL, 3, 4)
     stuck = columns["v_vdda"] * edge(time, rise)
-    write("bias_ready_stuck", "bias_start.txt", time, dict(columns, v_ready=stuck))
+    write("bias_ready_stuck", time, dict(columns, v_ready=stuck))
 
     # cut inside a line during the sweep
-    write("bias_ready_truncated", "bias_start.txt", time, columns, cut=70000)
+    write("bias_ready_truncated", time, columns, cut=70000)
 
 
 if __name__ == "__main__":

@@ -10,12 +10,12 @@ POINTS_PER_CYCLE = 50
 STEADY_COLUMNS = ["v_acp", "i_acp", "v_sw", "v_out", "i_vout", "i_pgnd", "i_vdda", "i_sense", "v_gn", "v_gp"]
 
 
-def write(folder, name, scale, columns, cut=None, scale_name="t"):
+def write(folder, name, scale, columns, cut=None, scale_name="t", digits=6):
     os.makedirs(os.path.join(HERE, folder), exist_ok=True)
     names = list(columns)
     lines = [" ".join([scale_name] + names)]
     for row in range(len(scale)):
-        lines.append(" ".join(f"{value:.6e}" for value in [scale[row]] + [columns[n][row] for n in names]))
+        lines.append(" ".join(f"{value:.{digits}e}" for value in [scale[row]] + [columns[n][row] for n in names]))
     text = "\n".join(lines) + "\n"
     if cut is not None:
         text = text[:cut]

@@ -1,10 +1,9 @@
 """Writes the switching bench cases of tests/cases. Run from the project root: python3 tests/cases/make_switching_cases.py"""
 
-import os
-
 import numpy as np
 
-HERE = os.path.dirname(os.path.abspath(__file__))
+import make_cases
+
 PERIOD = 1 / 13.56e6
 STEP = 50e-12
 VOUT = 2.55
@@ -20,20 +19,10 @@ TOFF_P = -0.3
 LANDING_P = 0.1
 
 
-def write(folder, name, columns, scale, scale_name="t"):
-    os.makedirs(os.path.join(HERE, folder), exist_ok=True)
-    names = list(columns)
-    lines = [" ".join([scale_name] + names)]
-    for row in range(len(scale)):
-        lines.append(" ".join(f"{value:.7e}" for value in [scale[row]] + [columns[n][row] for n in names]))
-    with open(os.path.join(HERE, folder, name), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-
-
 def search_record(folder, error=0.005):
     record = {"emf_last": [1.8], "search_error": [error], "cycle_period": [PERIOD],
               "target_current": [VOUT / 1000]}
-    write(folder, "search.txt", record, [3.0], scale_name="run_count")
+    make_cases.write(folder, "search.txt", [3.0], record, scale_name="run_count", digits=7)
 
 
 def pulses(time, edges, low, high, level):
@@ -88,7 +77,7 @@ def clean_case(folder, split_n=False):
         "v_gn": gn,
         "v_gp": gp,
     }
-    write(folder, "switching.txt", columns, time)
+    make_cases.write(folder, "switching.txt", time, columns, digits=7)
 
 
 def main():

@@ -12,13 +12,6 @@ xna y a mid vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5
 xnb mid b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5
 .ends driver_nand2
 
-.subckt driver_nand2_strong a b y vdd vss
-xpa y a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9
-xpb y b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9
-xna y a mid vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=3 as=3 pd=11 ps=11
-xnb mid b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=3 as=3 pd=11 ps=11
-.ends driver_nand2_strong
-
 * y = NOT(stop_b AND (hold OR (request AND enable)))
 .subckt driver_drive request enable hold stop_b y vdd vss
 xp_stop y stop_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9

@@ -28,10 +28,10 @@ vheld held 0 pwl(0 {vdd} {3/fsw} {vout_start})
 set num_threads=1
 option method=gear
 let period = 1/fsw
-let first_cycles = 6
+let first_cycles = 10
 let more_cycles = 4
 let window = 3
-let max_runs = 7
+let max_runs = 9
 let target = vheld/rload_ohm
 
 * EMF SEARCH ON THE OUTPUT CURRENT

@@ -24,6 +24,15 @@ xn_request low request set vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 ad=4.5 as
 xn_enable set enable vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 ad=4.5 as=4.5 pd=16 ps=16
 .ends driver_drive
 
+.subckt driver_nand3 a b c y vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5
+xpb y b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5
+xpc y c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5
+xna y a mid1 vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.8 as=1.8 pd=7 ps=7
+xnb mid1 b mid2 vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.8 as=1.8 pd=7 ps=7
+xnc mid2 c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.8 as=1.8 pd=7 ps=7
+.ends driver_nand3
+
 .subckt driver_nor2 a b y vdd vss
 xpa mid a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9
 xpb y b mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=1.2 as=1.2 pd=5 ps=5
@@ -47,10 +56,11 @@ xnc y c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3
 * other switch is off. armed is set while the other switch is on or ready is
 * low, and cleared once this switch is on, so a switch conducts once between
 * two conductions of the other. Once on, the switch stays on until cond has
-* risen and fallen (its forward current has passed the turn-off offset and come
-* back to it), or, if cond never rises, until the timeout. An early turn-on
-* therefore cannot arm its own turn-off.
-.subckt driver_control request cond other ready drive_b state vdd vss
+* risen and fallen (its forward current has passed the detector's trip and
+* come back to it). If cond has not risen about 4 ns after turn-on, the switch
+* turns off as soon as cond is low. An early turn-on therefore cannot arm its
+* own turn-off, and a turn-on into a reversing current ends within 4 ns.
+.subckt driver_control request cond other ready drive_b state offset vdd vss
 
 * arming
 xready_b ready ready_b vdd vss driver_inverter
@@ -75,14 +85,19 @@ xsettled cond settled vdd vss driver_blank
 xcrossed hold_b crossed_b crossed vdd vss driver_nor2
 xcrossed_b settled crossed crossed_b vdd vss driver_nor2
 
+* turn-off offset, switched in about 4 ns after crossed
+* A switch turned on at a few mA would otherwise see its current below the
+* offset while the current is still rising, and turn off at once.
+xoffset crossed offset vdd vss driver_timer
+
 * stop, fast path from cond
 xcond_b cond cond_b vdd vss driver_inverter
 xstop_b crossed cond_b stop_b vdd vss driver_nand2
 xstop stop_b stop vdd vss driver_inverter
 
-* timeout, if cond never rises
+* timeout, if cond has not risen about 4 ns after turn-on and is low
 xtimer hold timer vdd vss driver_timer
-xlate_b timer crossed_b late_b vdd vss driver_nand2
+xlate_b timer crossed_b cond_b late_b vdd vss driver_nand3
 xlate late_b stop_late vdd vss driver_inverter
 
 * drive, request and cond's fall each reach the taper through one gate
@@ -103,10 +118,10 @@ xcap vss slow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=5 ps
 xinv slow y vdd vss driver_inverter
 .ends driver_blank
 
-* rises about 15 ns after a rises at tt, falls at once with a
+* rises about 4 ns after a rises at tt, falls at once with a
 .subckt driver_timer a y vdd vss
 xp slow a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; fast reset
-xn slow a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; starved, sets the delay
+xn slow a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2.5 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; starved, sets the delay
 xcap vss slow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=5 ps=5 ; delay capacitance
 xinv slow y vdd vss driver_inverter
 .ends driver_timer
@@ -114,8 +129,8 @@ xinv slow y vdd vss driver_inverter
 
 * LOW-SIDE DRIVER
 
-.subckt driver_n request cond other ready vdrv vss gn state
-xcontrol request cond other ready drive_b state vdrv vss driver_control
+.subckt driver_n request cond other ready vdrv vss gn state offset
+xcontrol request cond other ready drive_b state offset vdrv vss driver_control
 
 * taper to MN's 0.6 pF, about 5 per stage
 xstage1_p stage1 drive_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=17 ps=17
@@ -135,8 +150,8 @@ Cwire_gn gn vss 20f
 
 * HIGH-SIDE DRIVER
 
-.subckt driver_p request cond other ready vdrv vss gp state
-xcontrol request cond other ready drive_b state vdrv vss driver_control
+.subckt driver_p request cond other ready vdrv vss gp state offset
+xcontrol request cond other ready drive_b state offset vdrv vss driver_control
 
 * taper to MP's 2 pF, about 5 per stage, gp low turns MP on
 xstage1_p stage1 drive_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=17 ps=17

@@ -105,3 +105,60 @@ small current. The system tolerates a high-side detector of about 0.5 ns and 10 
 of 2.5 ns. The next cut should keep the sense gate line stiff (a buffered line, or a replica of
 the kick), keep the gain stage off its rail so the clamp sits within tens of mV of the trip, and
 park both decision nodes so cond is valid within 1 ns at a few mA.
+
+## Third cut of the turn-off detectors
+
+We traced the slow high-side decision to three separate causes, each measured on a block bench
+with the real MP driven by a current ramp (tt, vdda 2.55 V) and then on the switching bench at a
+fixed EMF of 1.74 V:
+
+- The clamp loop held the gain node up to 150 mV from its trip, so at turn-off the gain output
+  had to slew about 1.2 V on 10 uA. Both detectors now feed the sense current into a
+  transimpedance stage (an NMOS common-source stage with an 87 kohm poly feedback resistor), so
+  x stays within tens of mV of its rest level and y moves about 0.1 V per ns at 15 mV/ns. A second
+  common-source stage of the same density trips where x and y are equal.
+- In the whole circuit the sense gate line was kicked about 60 mV by the sw edge and took about
+  15 ns to recover, so cond rose only once MP carried about 9 mA. The x sinks are now mirrored
+  from a replica device on the same gate line, so sense and sinks move together. cond then rose
+  2.7 ns after turn-on at 4 mA instead of 12 ns.
+- The second stage pulled z up on 15 uA at turn-on. z is now parked on the forward side while the
+  switch is off, which took the validity to 0.9 ns at 3.6 to 4 mA in the whole circuit.
+
+The low side folds its NMOS sense current through a 1:1 PMOS mirror into the same stage. A
+complementary PMOS stage, built first, turned off 0.3 to 1 ns later at 1.7 mA/ns, because its
+PMOS amplifiers carry about twice the capacitance for the same gm. A cut with the stage as designed on the block bench by a helper
+(NMOS transimpedance stage, kick cancelled by a capacitor) kept a validity of 9 ns in the whole
+circuit and was not taken.
+
+A fixed offset large enough for the turn-off (about 30 to 40 mV) delays cond at turn-on, because
+the current at turn-on is only 3.5 to 4 mA at 1.5 V peak. So the detectors trip a few mV past
+zero while the switch is young, and the driver switches the offset in about 4 ns after cond has
+settled. Switched in at once, it turned a switch off at 5.5 mA while the current was still rising.
+If cond has not risen about 4 ns after turn-on, the driver turns the switch off as soon as cond is
+low, in place of the 15 ns timeout that let a switch carry 13 mA of reverse current.
+
+Attempts on the way, not kept: a lead capacitor from sw_sense into the sense node or into x
+(0.05 to 0.3 pF, 0.2 to 0.7 ns later, because it loads the cascode's source or the stage's input),
+a native switch in place of the high-side cascode (1.6 ns validity, trip 56 mV at 4.5 V), and a
+native clamp on the high side (no change).
+
+Results of the committed cut:
+
+| Bench | Figure | Low side | High side |
+|---|---|---|---|
+| block, 8 mA, 1.7 mA/ns, tt, offset on | turn-off from the zero crossing | +0.43 ns | -0.60 ns |
+| block, 8 mA, 3.4 mA/ns, tt, offset on | turn-off from the zero crossing | +1.58 ns | +1.12 ns |
+| switching, fixed EMF 1.74 V, tt, last cycle | turn-off | +0.61 ns | -0.24 ns |
+| same | cond valid after turn-on | 0.87 ns | 0.92 ns |
+| same | landing | +0.41 ns | +0.40 ns |
+| same | overshoot | 0.49 V | 0.47 V |
+
+The turn-on now sets the overshoot. On a 1.5 V/ns ramp the turn-on detectors trip 0.5 to 0.65 ns
+after sw passes their static trip (1.45 V above vss and 1.0 V above vss at vdda 2.55 V), because
+the sense node follows sw down once the sense device conducts and the request inverter switches
+only when its input is well past its threshold, and the drivers take another 0.7 and 0.9 ns.
+A wider request inverter moved the low-side trip from 0.54 to 0.69 V and the high-side trip from
+0.87 to 1.0 V below vdda (kept). A series resistor in the low-side level stack gained little at
+2.55 V, because the level line then runs into vdda. At vdda 1.8 V the high-side detector trips only
+once sw has reached vdda, so at a low output the turn-on is late on both sides and the output
+settles low (steady at tt: VCR 1.10, output 1.68 V).

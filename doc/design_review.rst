@@ -119,26 +119,30 @@ A third reading followed the first cut's runaway in the coil bench and gave the 
      - high
      - the switching bench keeps the coil and holds only the output, with the EMF corrected on the
        output current
-     - switching bench at tt, 1.5 V peak (run, budgets not met, figures in the README); 1.2 and
-       2.0 V peak and the other corners not yet run
+     - switching bench at tt, 1.5 V peak (run as a scratch run, budgets not met, its search 9.8%
+       off the output current; figures in the README); 1.2 and 2.0 V peak and the other corners
+       not yet run
    * - R2
      - 2.0 V peak: an early turn-on meets the turn-off offset the wrong way, turns off at once and
        leaves the half cycle to the body junction
      - high
-     - the driver turns a switch off only after cond (forward current above the offset) has risen,
-       held for about 1.5 ns and fallen, or after a timeout of about 15 ns, so an early turn-on
-       cannot arm its own turn-off
-     - switching bench counts quick_off_n and quick_off_p (run at tt, 1.5 V peak: none). The
-       timeout lets a switch that turned on early and whose sw never reached the rail carry
-       reverse current, seen in the switching bench (open)
+     - the driver turns a switch off only after cond (forward current above the trip) has risen
+       and held for about 1.5 ns and then fallen; the turn-off offset is switched in about 4 ns
+       after that; a switch whose cond has not risen about 4 ns after turn-on turns off as soon
+       as cond is low
+     - switching bench counts quick_off_n and quick_off_p (run as a scratch run at tt, 1.5 V
+       peak: none); 2.0 V peak not yet run
    * - R3
      - 1.2 V peak: a Von that is a fixed fraction of vdda lands late at low output and early at high
        output
      - medium
-     - turn-on detectors with their own trip lines, a drop above vss for MN and a drop and a
-       resistor below vdda for MP, and a driver turn-on path of three gates
-     - switching bench landing at 1.5 V peak, tt (run, 0.8 ns late on a tank that runs away); 1.2
-       and 2.0 V peak not yet run
+     - turn-on detectors with their own trips: for MN a native common-gate stage on a level line
+       a drop above vss, for MP an NMOS on sw_sense against vss; each restores its sense node
+       within 1 to 3 ns once sw leaves the rail, so a late request cannot turn a switch on into
+       the other's half cycle
+     - switching bench landing at 1.5 V peak, tt (run as a scratch run: +0.24 ns for MN, -0.16 ns
+       for MP); at an output of 2.2 V both land 0.5 to 0.6 ns late (steady, scratch run, open);
+       1.2 and 2.0 V peak not yet run
    * - R4
      - a clamp trip set by one kind of drop moves by more than the 11% window over the corners
      - high

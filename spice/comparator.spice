@@ -25,6 +25,9 @@ xcap_level vss level vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=6 as=6 pd
 xsource_early early vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=6 as=6 pd=21 ps=21 ; 5 uA
 xsense early level sw vss sky130_fd_pr__nfet_05v0_nvt w=30 l=1 ad=9 as=9 pd=31 ps=31 ; native, as the top level device
 xkeep_early early vss vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; long, holds early high with no bias
+xhigh_n high_b sw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; high_b falls once sw rises past about 1 V
+xhigh_p high_b sw vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; no static current at either rail
+xrestore early high_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; restores early within 1 to 3 ns of sw rising, the 5 uA source alone took 3 to 7 ns
 
 * output, high while sw is below Von
 xrequest_p request early vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=17 ps=17 ; strong side, early falls only as fast as sw
@@ -44,6 +47,7 @@ Cwire_early early vss 2f
 xsource_early early_b vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=6 as=6 pd=21 ps=21 ; 5 uA, also limits the sense current
 xsense early_b sw_sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=12 as=12 pd=41 ps=41 ; wide, trips a threshold above vss
 xkeep_early early_b vss vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; long, holds early_b high with no bias
+xrestore early_b sw_sense vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; restores early_b within 1 to 2 ns of sw_sense falling, the 5 uA source alone took 15 to 20 ns
 
 * output, high while sw_sense is above the trip
 xrequest_p request early_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=17 ps=17 ; drives the driver's set gate

@@ -12,13 +12,16 @@ xna y a mid vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5
 xnb mid b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5
 .ends driver_nand2
 
-* y = NOT(stop_b AND (hold OR (request AND enable)))
-.subckt driver_drive request enable hold stop_b y vdd vss
-xp_stop y stop_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9
+* y = NOT((cond OR crossed_b) AND (hold OR (request AND enable)))
+* cond reaches the taper through this gate alone once crossed is set.
+.subckt driver_drive request enable hold cond crossed_b y vdd vss
+xp_cond y cond stop_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=17 ps=17 ; series pair, turn-off edge as fast as one w8
+xp_crossed stop_mid crossed_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=17 ps=17 ; series pair
 xp_hold y hold mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=17 ps=17
 xp_request mid request vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=17 ps=17
 xp_enable mid enable vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=17 ps=17
-xn_stop y stop_b low vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=3 as=3 pd=11 ps=11
+xn_cond y cond low vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=3 as=3 pd=11 ps=11
+xn_crossed y crossed_b low vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=3 as=3 pd=11 ps=11
 xn_hold low hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=3 as=3 pd=11 ps=11
 xn_request low request set vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 ad=4.5 as=4.5 pd=16 ps=16
 xn_enable set enable vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 ad=4.5 as=4.5 pd=16 ps=16
@@ -101,7 +104,7 @@ xlate_b timer crossed_b cond_b late_b vdd vss driver_nand3
 xlate late_b stop_late vdd vss driver_inverter
 
 * drive, request and cond's fall each reach the taper through one gate
-xdrive request enable hold stop_b drive_b vdd vss driver_drive
+xdrive request enable hold cond crossed_b drive_b vdd vss driver_drive
 .ends driver_control
 
 .subckt driver_or4 a b c d y vdd vss

@@ -162,3 +162,57 @@ A wider request inverter moved the low-side trip from 0.54 to 0.69 V and the hig
 2.55 V, because the level line then runs into vdda. At vdda 1.8 V the high-side detector trips only
 once sw has reached vdda, so at a low output the turn-on is late on both sides and the output
 settles low (steady at tt: VCR 1.10, output 1.68 V).
+
+## Fourth cut: turn-on detectors that release, and one gate from cond to the taper
+
+Scratch runs of the steady bench at tt and 1.5 V peak on the third cut (schematic, nominal run
+without the mismatch samples) showed how the output fell to the low state:
+
+- The search's first EMF (4/pi times 1.5 V) and the output precharged to 2.55 V leave the coil
+  to ring up for about four cycles before the bias is ready, so the switches start at 21 to 28 mA
+  of coil current, three times the steady value. The turn-offs were 1 to 2 ns late there, and the
+  sw overshoot of 0.8 to 0.9 V lifted the measured input peak, so each run cut the EMF by 10% and
+  the output fell through 2.0 V to 1.7 V, where the drivers are too slow to recover.
+- The trigger of the fall was a shoot-through, seen with the EMF stepped down 10% after 16 cycles:
+  request_p stayed high for 15 to 20 ns after sw fell, because the 5 uA source of the high-side
+  turn-on detector recharges its sense node (about 70 fF) only slowly after the sense device's
+  gate-drain capacitance has pulled it down. When a turn-off of MN came early, the driver of MP
+  found request_p still high and turned MP on with sw at -0.75 V, and the coil current jumped from
+  5 to 22 mA. The low-side detector held request_n high 3 to 7 ns after sw rose in the same way.
+- At vdda 1.8 V (switching bench with the output held at 1.8 V) the path from cond to the gate took
+  2.0 ns (MN) and 2.3 ns (MP), and from request to the gate 2.0 and 2.5 ns.
+
+Fixes kept:
+
+- A PMOS from vdda to the high-side sense node with its gate on sw_sense restores the node within
+  1 to 2 ns once sw_sense falls (on the ramp bench of the turn-on detectors: 15 to 20 ns before).
+  The low side gets a small inverter on sw whose output turns on a PMOS restore of its sense node
+  once sw is high (1 to 3 ns, from 3 to 7 ns). Neither moves the trip by more than 40 mV.
+- The drive gate takes cond and crossed_b itself, as (cond OR crossed_b) in place of the stop
+  signal, so cond reaches the taper through one gate. cond to gate went from 1.06 to 0.73 ns (MN)
+  and from 1.25 to 0.91 ns (MP) at an output of 2.55 V, and from 1.97 to 1.38 ns and 2.31 to
+  1.72 ns at 1.8 V.
+
+Tried and not kept: half the low-side offset (three units; MN then turned off 1.7 ns late), 1.5
+times the PMOS widths of both tapers with twice the NMOS of the drive gate (turn-on 0.1 ns faster,
+turn-off 0.2 ns slower), a longer or narrower level device in the low-side turn-on detector (no
+change below 2.55 V, where the request inverter's threshold sets the trip), a wider request
+inverter there (0.1 V earlier at 2.2 V, slower release), and a low-side turn-on detector that
+senses sw with a PMOS against vdda (trips at sw = 0 at 1.8 V).
+
+With both fixes, the steady bench at tt no longer falls to the passive level: its search ran six
+runs and settled with the output at 2.19 V, VCR 1.40, PCE 76.9%, reverse charge 2.0%, iq 221 uA,
+overshoot 0.40 V past vout and 0.61 V below pgnd, one gate rise per switch and cycle (scratch run,
+schematic, nominal without mismatch samples; the search ended 4.4% above the asked peak, so the
+bench itself fails the run). At that output both switches land 0.5 to 0.6 ns late and turn off
+0.4 to 0.7 ns late, because every driver stage is about 40% slower at 2.2 V than at 2.55 V, and
+the overshoot lifts the input peak so that the VCR stays under 1.6. The open work is a faster
+driver at low vdrv, or a turn-on trip that moves earlier as vdrv falls.
+
+Three more attempts on the same steady bench (scratch runs, schematic, tt, nominal) ended lower,
+each with its search still moving: one more high-side offset unit (output 1.95 V, VCR 1.21), that
+and one more low-side unit (2.05 V, VCR 1.31), and MP at 600 um with the last two stages of its
+taper at 0.6 times their width (1.88 V, VCR 1.18). In every run the measured input peak rose as
+the EMF fell over the last runs: below about 2.5 V the overshoot grows faster than the output
+falls, so the input peak is not monotonic in the output and the search walks down. The row stays
+pending with the best figure above.

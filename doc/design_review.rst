@@ -23,7 +23,8 @@ quoted here come from the schematic at the corner named, in the runs that the RE
      - Anticipated turn-on. The comparator's unbalance is switched by its own switch's state, so
        an off switch is asked on a margin Von before the rail. No capacitance is added on sw.
      - steady prints sw_over_high_v and sw_over_low_v; rows function_tt and vcr_1v5 (run at every
-       corner, not met: the first cut overshoots about 0.8 V at each rail)
+       corner in CI, not met: ff_hot overshoots 0.24 V past vout and 0.51 V below pgnd, tt and
+       ss_cold give no value as their searches end off the asked peak)
    * - F2
      - cold start with no bias current: a common-gate comparator output falls to "on", both
        switches close and short the reservoir

@@ -13,10 +13,11 @@ so an early turn-on cannot arm its own turn-off. A beta-multiplier bias feeds th
 everything runs from the output, and start-up devices beside the switches bring the output up from
 0 V.
 
-The circuit does not yet meet the specification's main figure. The low side switches within about
-1 ns of its targets on the switching bench, but the high side's turn-off detector is about 2.5 ns
-late, and in the series-tuned coil that mistiming runs away. The results below say where it
-stands, and `signoff/pending` lists every open row.
+The circuit does not yet meet the specification's main figure. With the output held at 2.55 V
+both switches turn off and land within 0.5 ns of their targets, but the drivers and the turn-on
+detectors slow down as the output falls, so below about 2.5 V the overshoot of sw grows faster
+than the output falls and the steady bench settles near 2.2 V with VCR about 1.4. The results
+below say where it stands, and `signoff/pending` lists every open row.
 
 ```
  coil (EMF, L, R, Ct)   CF 4.7n        +---------------- easvdr ------------------------+
@@ -36,58 +37,60 @@ to `build/signoff/easvdr/report.json`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt, VCR at 1.5 V peak, 1 kohm | at least 1.6 | no value (time step) | | |
-| vcr_1v5 | at least 1.6 | no value (time step) | no value (time step) | 1.20 |
-| pce_1v5 | at least 65% | no value (time step) | no value (time step) | 70.1% |
-| reverse_2v0 | at most 3% | no value (time step) | no value (time step) | no value (EMF search 3.4% off) |
-| reverse_2v0_mismatch, 10 samples at tt | at most 3% | no value (time step, every sample) | | |
-| coldstart_1v8, cycles | at most 200 | no value (time step) | no value (time step) | no value (EMF search 12.7% off) |
-| vout_max_1v8 | at most 5.0 V | no value (time step) | no value (time step) | no value |
-| iq_1v5 | at most 200 uA | no value (time step) | | |
-| bias_startup | at least 2 uA | 7.42 uA | 4.12 uA | 10.70 uA |
-| passive_1v8, output with the bias held off | at least 1.35 V | 1.88 V | 1.78 V | 1.94 V |
+| function_tt, VCR at 1.5 V peak, 1 kohm | at least 1.6 | no value (search 4.6% off) | | |
+| vcr_1v5 | at least 1.6 | no value (search 4.6% off) | no value (search 18.1% off) | 1.50 |
+| pce_1v5 | at least 65% | no value (search 4.6% off) | no value (search 18.1% off) | 70.6% |
+| reverse_2v0 | at most 3% | no value (search 16.3% off) | no value (search 17.9% off) | 4.39% |
+| reverse_2v0_mismatch, 10 samples at tt | at most 3% | no value (search about 17% off, every sample) | | |
+| coldstart_1v8, cycles | at most 200 | no value (search 27.3% off) | no value (search 6.7% off) | over 300 (output 1.59 V at the end) |
+| vout_max_1v8 | at most 5.0 V | no value | no value | 1.62 V |
+| iq_1v5 | at most 200 uA | no value (search 4.6% off) | | |
+| bias_startup | at least 2 uA | 5.81 uA | 3.38 uA | 7.83 uA |
+| passive_1v8, output with the bias held off | at least 1.35 V | 1.87 V | 1.78 V | 1.92 V |
 | clamp_leak_4v0, clamp current at 4.0 V | at most 1 uA | 0.387 uA | 0.242 uA | 0.629 uA |
-| vcr_1v2_stretch | at least 1.5 | 0.78 | 0.72 | 0.90 |
+| vcr_1v2_stretch | at least 1.5 | 0.78 | 0.71 | 0.89 |
 | model_agreement | at most 3 points | not built | | |
 
 These are from the `signoff run signoff/easvdr.toml` inside one run of `.ci/run` on a clean clone
 of the committed circuit (schematic, clamp_leak_4v0 on the start-up block alone). "No value" is a
-run that failed: ngspice stopped on a time step that was too small (`doc/failures/bench_pnp_timestep.md`),
-or the EMF search ended more than 1% off the asked input peak after six runs. The ff_hot run at
-1.5 V peak, the one steady run at that peak that gave figures, also printed reverse_pct 12.0%,
-iq_ua 191 uA, 0.59 V of overshoot past vout and 0.66 V below pgnd, and one gate pulse per switch
-and cycle. At 1.2 V peak the output stayed under the level at which ready rises, so neither switch
-was driven and VCR stayed under 1.
+run whose EMF search ended more than 1% off the asked input peak after six runs, so the
+measurement failed it. No run stopped on a too small time step. The ff_hot run at 1.5 V peak also
+printed iq_ua 371 uA, 0.24 V of overshoot past vout and 0.51 V below pgnd, and one gate pulse per
+switch and cycle; at 2.0 V peak it gave VCR 1.60 and PCE 72.2%. The last window of the tt run at
+1.5 V peak, read with the search check set aside in a scratch script, shows an output of 2.18 V,
+VCR 1.39, PCE 76.9%, reverse charge 2.0%, iq 221 uA and 0.41 V of overshoot past vout. At 1.2 V
+peak the output stayed under the level at which ready rises, so neither switch was driven and VCR
+stayed under 1.
 
 `doc/failures/` keeps a note on each design failure met so far, with its cause and fix, and on
 those still open.
 
-The switching bench (`make switching`) holds the output and drives sw from the coil. On the
-committed circuit at tt and 1.5 V peak (schematic) its EMF search ended 203% off the target output
-current after seven runs, so the bench printed no figure and failed, as it must. The same run's
-last three cycles, measured by `easvdr.measure` with the search check set aside in a scratch
-script that is not part of the project, give:
+The switching bench (`make switching`) holds the output and drives sw from the coil. The deck run
+alone at tt and 1.5 V peak on the committed circuit (scratch run, schematic, nominal) ended its EMF
+search 9.8% off the target output current after nine runs, because the output current settles
+over more cycles than a run gives, so the bench printed no figure and failed, as it must. The
+same run's last three cycles, measured by `easvdr.measure` with the search check set aside in a
+scratch script that is not part of the project, give:
 
 | Figure | MN | MP | Budget |
 |---|---|---|---|
-| turn-off from the current's zero crossing | +1.55 ns | +3.0 ns | within 1 ns |
-| turn-on landing from sw reaching the rail | +0.82 ns | +0.84 ns | -0.3 to +0.1 ns |
-| overshoot past the rail | 0.84 V | 0.82 V | 0.1 V |
+| turn-off from the current's zero crossing | -0.46 ns | -0.27 ns | within 1 ns |
+| turn-on landing from sw reaching the rail | +0.24 ns | -0.16 ns | -0.3 to +0.1 ns |
+| overshoot past the rail | 0.23 V | 0.34 V | 0.1 V |
 | gate rises per cycle | 1 | 1 | 1 |
 
-The coil current peaked at 33 mA against about 10 mA, and vdrv drew 311 uA. With ideal stand-ins
-for the turn-off detectors (scratch only) the same control is stable, and
+The coil current peaked at 9.0 mA and vdrv drew 306 uA (budget 200 uA). With the output held at
+1.8 V (a scratch copy of the deck at a fixed EMF of 1.24 V, 14 cycles, on the committed drivers
+with the turn-on detectors of the previous cut) both drivers took 1.4 to
+2.7 ns from their detector to the gate, and every edge was 1.2 to 2.4 ns late.
 `doc/failures/late_switching.md` records the attempts.
 
 The comparator_ramp bench (`make comparator`, not run in CI) drives each comparator and its driver
 with a 7 mV/ns ramp behind 10 ohm and prints the time from the input's zero crossing to the gate's
-mid level, which the offset is meant to bring near zero. These figures are from `make comparator`
-on the committed circuit (schematic):
-
-| Corner | toff_n_ns | toff_p_ns |
-|---|---|---|
-| tt | 0.10 | 2.42 |
-| ss_cold | 1.09 | 2.46 |
+mid level. The offset is now sized on the switching bench, where the ramp is about twice as
+steep, so both turn off early on this ramp. The deck run alone at tt on the committed circuit
+(scratch run, schematic) printed toff_n_ns -2.80 and toff_p_ns -2.75. The ss_cold figures of the
+earlier circuit (1.09 and 2.46 ns) have not been rerun.
 
 ## Blocks and ports
 
@@ -155,8 +158,8 @@ Both create the Python environment in `.venv` (numpy, scipy, matplotlib, pytest)
 
 ## Run times
 
-The run of `.ci/run` behind the results above (clean clone, 8 cores) took 25 min 18 s (target 30 min),
-of which the spec check took 24 min 57 s. In that run the steady and cold-start benches at tt
-stopped early on a too small time step, so it gives no wall time for them. The last complete runs
-at tt, on one ngspice thread in the signoff run of the first cut, took 3 min 47 s for the steady
-bench and 7 min 31 s for the cold start (targets 4 and 12 min).
+The run of `.ci/run` behind the results above (clean clone, 8 cores) took 43 min 9 s (target
+30 min), of which the spec check took 42 min 48 s. In that run, on one ngspice thread each, the
+steady bench at tt took 10 min 14 s (target 4 min) and the cold start at tt 22 min 38 s (target
+12 min), both read from the times of their files; both ended with a failed search, and both are
+over their targets.

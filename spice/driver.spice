@@ -93,7 +93,8 @@ xcrossed_b settled crossed crossed_b vdd vss driver_nor2
 * offset while the current is still rising, and turn off at once.
 xoffset crossed offset vdd vss driver_timer
 
-* stop, fast path from cond
+* stop, resets the command latch once cond falls after crossed; the drive gate
+* takes cond itself, so this path only ends hold
 xcond_b cond cond_b vdd vss driver_inverter
 xstop_b crossed cond_b stop_b vdd vss driver_nand2
 xstop stop_b stop vdd vss driver_inverter

@@ -185,13 +185,14 @@ without the mismatch samples) showed how the output fell to the low state:
 Fixes kept:
 
 - A PMOS from vdda to the high-side sense node with its gate on sw_sense restores the node within
-  1 to 2 ns once sw_sense falls (on the ramp bench of the turn-on detectors: 15 to 20 ns before).
+  1 to 2 ns once sw_sense falls (a scratch ramp bench of the two turn-on detectors at 1.5 V/ns,
+  tt, schematic: 15 to 20 ns before).
   The low side gets a small inverter on sw whose output turns on a PMOS restore of its sense node
   once sw is high (1 to 3 ns, from 3 to 7 ns). Neither moves the trip by more than 40 mV.
 - The drive gate takes cond and crossed_b itself, as (cond OR crossed_b) in place of the stop
   signal, so cond reaches the taper through one gate. cond to gate went from 1.06 to 0.73 ns (MN)
   and from 1.25 to 0.91 ns (MP) at an output of 2.55 V, and from 1.97 to 1.38 ns and 2.31 to
-  1.72 ns at 1.8 V.
+  1.72 ns at 1.8 V (scratch copies of the switching deck at a fixed EMF, tt, schematic).
 
 Tried and not kept: half the low-side offset (three units; MN then turned off 1.7 ns late), 1.5
 times the PMOS widths of both tapers with twice the NMOS of the drive gate (turn-on 0.1 ns faster,

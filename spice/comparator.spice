@@ -13,7 +13,7 @@ xdiode_n ibp ibp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=12 as=12 pd=41
 * request rises once sw falls below Von, the drop of xlevel_bottom above vss.
 * The sense device is native and matches xlevel_top, so the line stays under
 * vdda down to about 2 V and the trip follows the corner like the drivers.
-.subckt comparator_n_on sw vdda vss vbp vbn request
+.subckt comparator_n_on sw vdda vss vbp vbn ready armed gate request
 
 * gate line
 xsource_level level vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=6 as=6 pd=21 ps=21 ; 5 uA
@@ -41,7 +41,7 @@ Cwire_early early vss 2f
 * request rises once sw_sense passes a threshold voltage above vss. An NMOS
 * source line a few tens of mV above vss only slowed the trip, because the
 * sense current lifted it.
-.subckt comparator_p_on sw_sense vdda vss vbp vbn request
+.subckt comparator_p_on sw_sense vdda vss vbp vbn ready armed gate request
 
 * sense
 xsource_early early_b vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=6 as=6 pd=21 ps=21 ; 5 uA, also limits the sense current

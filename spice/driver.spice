@@ -63,7 +63,7 @@ xnc y c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3
 * come back to it). If cond has not risen about 4 ns after turn-on, the switch
 * turns off as soon as cond is low. An early turn-on therefore cannot arm its
 * own turn-off, and a turn-on into a reversing current ends within 4 ns.
-.subckt driver_control request cond other ready drive_b state offset vdd vss
+.subckt driver_control request cond other ready drive_b state offset armed vdd vss
 
 * arming
 xready_b ready ready_b vdd vss driver_inverter
@@ -133,8 +133,8 @@ xinv slow y vdd vss driver_inverter
 
 * LOW-SIDE DRIVER
 
-.subckt driver_n request cond other ready vdrv vss gn state offset
-xcontrol request cond other ready drive_b state offset vdrv vss driver_control
+.subckt driver_n request cond other ready vdrv vss gn state offset armed
+xcontrol request cond other ready drive_b state offset armed vdrv vss driver_control
 
 * taper to MN's 0.6 pF, about 5 per stage
 xstage1_p stage1 drive_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=17 ps=17
@@ -154,8 +154,8 @@ Cwire_gn gn vss 20f
 
 * HIGH-SIDE DRIVER
 
-.subckt driver_p request cond other ready vdrv vss gp state offset
-xcontrol request cond other ready drive_b state offset vdrv vss driver_control
+.subckt driver_p request cond other ready vdrv vss gp state offset armed
+xcontrol request cond other ready drive_b state offset armed vdrv vss driver_control
 
 * taper to MP's 2 pF, about 5 per stage, gp low turns MP on
 xstage1_p stage1 drive_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=17 ps=17

@@ -142,7 +142,7 @@ xstage1_n stage1 drive_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.4 a
 xstage2_p stage2 stage1 vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=70 l=0.5 nf=7 ad=26 as=28 pd=77 ps=82
 xstage2_n stage2 stage1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=35 l=0.5 nf=4 ad=12 as=14 pd=38 ps=44
 xfinal_p gn stage2 vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=75 as=80 pd=220 ps=234
-xfinal_n gn stage2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=7.5 as=8 pd=22 ps=24 ; weak, a 1 ns fall lets the reverse current carry MN's kick
+xfinal_n gn stage2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=7.5 as=8 pd=22 ps=24 ; weak, a 0.4 ns fall lets the reverse current carry MN's kick
 
 * state, taken at the gate itself
 xstate_b gn gn_b vdrv vss driver_inverter
@@ -164,7 +164,7 @@ xstage2_p stage2 stage1 vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.5 nf=4 a
 xstage2_n stage2 stage1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.5 nf=2 ad=12 as=12 pd=35 ps=35
 xstage3_p stage3 stage2 vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=240 l=0.5 nf=24 ad=90 as=94 pd=264 ps=274
 xstage3_n stage3 stage2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=45 as=49 pd=132 ps=142
-xfinal_p gp stage3 vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=45 as=49 pd=132 ps=142 ; weak, a 1 ns rise lets the reverse current carry MP's kick
+xfinal_p gp stage3 vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=45 as=49 pd=132 ps=142 ; weak, a 0.4 ns rise lets the reverse current carry MP's kick
 xfinal_n gp stage3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 nf=30 ad=112 as=120 pd=330 ps=352
 
 * state, taken at the gate itself, high while MP is on

@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all steady coldstart passive bias_start comparator switching clamp setup test measure-test signoff pending clean
+.PHONY: all steady coldstart passive bias_start comparator switching switching-range clamp setup test measure-test signoff pending clean
 
 all: steady
 
@@ -33,6 +33,11 @@ switching: $(PYTHON)
 	$(SIGNOFF) sim signoff/easvdr.toml switching --corner tt --at vdd=1.2
 	$(SIGNOFF) sim signoff/easvdr.toml switching --corner tt --at vdd=1.5
 	$(SIGNOFF) sim signoff/easvdr.toml switching --corner tt --at vdd=2.0
+
+switching-range: $(PYTHON)
+	$(SIGNOFF) sim signoff/easvdr.toml switching --corner tt --at vdd=1.5 --at vheld=1.8
+	$(SIGNOFF) sim signoff/easvdr.toml switching --corner tt --at vdd=1.5 --at rload=500
+	$(SIGNOFF) sim signoff/easvdr.toml switching --corner tt --at vdd=1.5 --at rload=5000
 
 clamp: $(PYTHON)
 	$(SIGNOFF) sim signoff/easvdr.toml clamp_iv

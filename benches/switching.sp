@@ -1,79 +1,98 @@
-easvdr switch timing with the output held at its nominal value
+easvdr switch timing with the output held
 .include ../spice/easvdr.spice
 .include ../spice/power_parasitics.spice
 
 .param rload = 1k
+.param vheld = {1.7*vdd}
 .param fsw = 13.56e6
-.param vout_start = {1.7*vdd}
-.csparam vasked = {vdd}
-.csparam vheld = {1.7*vdd}
+.param vout_start = {vheld}
+.csparam vout_held = {vheld}
 .csparam rload_ohm = {rload}
 .csparam fsw = {fsw}
 
-vamp amp 0 dc {1.16*vdd}
+vamp amp 0 dc {1.16*vheld/1.7}
 .include coil.inc
 xdut sw sw_sense vout pgnd vdda vdrv vss easvdr
 
 * HELD OUTPUT
-* A supply behind the reservoir's ESR, so the tank and CF settle within a few
-* cycles. It ramps up from the passive level over the first cycles, because a
-* tank that starts from rest against the full output never rings up.
+* A supply behind the reservoir's ESR, so CF settles within a few cycles. It
+* ramps up from the passive level over the first cycles, because a tank that
+* starts from rest against the full output never rings up.
 rres_esr out held 50m
 vheld held 0 pwl(0 {vdd} {3/fsw} {vout_start})
 
 .save v(acp) i(vacp) v(sw) v(out) i(vvout) i(vpgnd) i(vvdrv)
 .save v(xdut.xcore.gn) v(xdut.xcore.gp)
+.save v(xdut.xcore.xon_n.hold) v(xdut.xcore.xon_p.hold)
 
 .control
 set num_threads=1
 option method=gear
 let period = 1/fsw
-let first_cycles = 10
-let more_cycles = 4
-let window = 3
-let max_runs = 9
-let target = vheld/rload_ohm
+let first_cycles = 16
+let more_cycles = 8
+let window = 20
+let max_runs = 6
+let target = vout_held/rload_ohm
+let knee = 2*vout_held/pi
 
-* EMF SEARCH ON THE OUTPUT CURRENT
-* The current rises steeply with the EMF once the EMF passes the square wave's
-* fundamental, so the search is a secant on the last two runs, each step
-* limited to 4%. Each run continues from the last one's end state.
+* EMF SEARCH ON THE SETTLED OUTPUT CURRENT
+* The coil envelope settles by about a third a cycle after each EMF step, so
+* the settled current is extrapolated from the last three cycle means of a run
+* (Aitken). The current grows about as the EMF's excess over the fundamental
+* of the sw square wave (knee), which gives the first step. Later steps are a
+* secant on the settled currents.
 let runs = 0
-let emf = 1.16*vasked
+let emf = 1.16*vout_held/1.7
 let emf_prev = 0
-let iout_prev = 0
+let settled_prev = 0
 let error = 1
 let t_end = first_cycles*period
 stop when time > $&t_end
 tran 10p 2000u 0 50p uic
 while runs < max_runs
   let runs = runs + 1
-  let t_from = t_end - window*period
-  meas tran iout avg i(vvout) from=$&t_from to=$&t_end
-  let error = iout/target - 1
-  echo run $&runs emf $&emf iout $&iout
-  if abs(error) < 0.02
-    if runs > 1
-      break
+
+  * cycle means
+  let t_a = t_end - 3*period
+  let t_b = t_end - 2*period
+  let t_c = t_end - period
+  meas tran cycle_a avg i(vvout) from=$&t_a to=$&t_b
+  meas tran cycle_b avg i(vvout) from=$&t_b to=$&t_c
+  meas tran cycle_c avg i(vvout) from=$&t_c to=$&t_end
+  let rise_b = cycle_b - cycle_a
+  let rise_c = cycle_c - cycle_b
+  let settled = cycle_c
+  if rise_b*rise_c > 0
+    if abs(rise_c) < 0.8*abs(rise_b)
+      let settled = cycle_c - rise_c*rise_c/(rise_c - rise_b)
     end
   end
+  let error = settled/target - 1
+  echo search run $&runs emf $&emf settled $&settled last $&cycle_c
+  if abs(error) < 0.01
+    break
+  end
+
+  * next EMF
   if runs < max_runs
     let step = 0.02*emf
-    if runs > 1
-      if abs(iout - iout_prev) > 1e-6
-        let step = (target - iout)*(emf - emf_prev)/(iout - iout_prev)
+    if emf > 1.02*knee
+      if settled > 0
+        let step = (target - settled)*(emf - knee)/settled
       end
     end
-    if iout > target
-      let step = -abs(step)
-    else
-      let step = abs(step)
+    if runs > 1
+      let slope = (settled - settled_prev)/(emf - emf_prev)
+      if slope > 0
+        let step = (target - settled)/slope
+      end
     end
     if abs(step) > 0.04*emf
       let step = 0.04*emf*step/abs(step)
     end
     let emf_prev = emf
-    let iout_prev = iout
+    let settled_prev = settled
     let emf = emf + step
     alter vamp dc = $&emf
     delete all
@@ -83,8 +102,17 @@ while runs < max_runs
   end
 end
 
+* MEASURED WINDOW
+let search_end = t_end
+let t_end = t_end + window*period
+delete all
+stop when time > $&t_end
+resume
+meas tran window_current avg i(vvout) from=$&search_end to=$&t_end
+let window_error = window_current/target - 1
+
 * SEARCH RECORD
-set record = ( $&runs $&emf $&error $&period $&target )
+set record = ( $&runs $&emf $&window_error $&period $&target $&search_end )
 set src = $curplot
 setplot new
 let run_count = $record[1]
@@ -92,11 +120,12 @@ let emf_last = $record[2]
 let search_error = $record[3]
 let cycle_period = $record[4]
 let target_current = $record[5]
+let search_cycles = $record[6]/cycle_period
 set wr_singlescale
 set wr_vecnames
-wrdata search.txt run_count emf_last search_error cycle_period target_current
+wrdata search.txt run_count emf_last search_error cycle_period target_current search_cycles
 
-* LAST CYCLES
+* WAVEFORM
 setplot $src
 let keep = time ge (t_end - (window + 0.5)*period)
 let first = floor(length(time) - mean(keep)*length(time) + 0.5)
@@ -114,7 +143,9 @@ let i_pgnd = {$src}.i(vpgnd)[$first_index,$last_index]
 let i_vdrv = {$src}.i(vvdrv)[$first_index,$last_index]
 let v_gn = {$src}.v(xdut.xcore.gn)[$first_index,$last_index]
 let v_gp = {$src}.v(xdut.xcore.gp)[$first_index,$last_index]
+let v_hold_n = {$src}.v(xdut.xcore.xon_n.hold)[$first_index,$last_index]
+let v_hold_p = {$src}.v(xdut.xcore.xon_p.hold)[$first_index,$last_index]
 setscale t
-wrdata switching.txt v_acp i_acp v_sw v_out i_vout i_pgnd i_vdrv v_gn v_gp
+wrdata switching.txt v_acp i_acp v_sw v_out i_vout i_pgnd i_vdrv v_gn v_gp v_hold_n v_hold_p
 .endc
 .end

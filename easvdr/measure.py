@@ -11,9 +11,14 @@ MAX_DRIFT_PCT = 2.0
 COLDSTART_CYCLES = 300
 COLDSTART_VCR = 1.5
 MIN_POINTS_PER_CYCLE = 40
-SWITCHING_CYCLES = 3
+SWITCHING_CYCLES = 20
 SWITCHING_CURRENT_TOLERANCE = 0.02
 QUICK_TURN_OFF = 2e-9
+SW_OFF_SPAN = 3e-9
+LATE_EXCURSION = 0.05
+STRONG_OFF_SHARE = 0.25
+EDGE_GUARD = 1e-9
+EDGE_LEAD = 0.5e-9
 # Gate levels at which MN and MP conduct 0.1 uA per square at tt (scratch DC sweep of the
 # switches). They move by about 0.15 V over the corners, which is tens of ps on a gate edge.
 GATE_THRESHOLD_N = 0.8
@@ -135,6 +140,16 @@ def nearest_after(events, moments, earliest, latest):
         if len(near):
             found.append(near[np.argmin(np.abs(near - moment))] - moment)
     return np.array(found)
+
+
+def time_above(time, value):
+    """Time for which a piecewise linear value is above zero."""
+    before, after = value[:-1], value[1:]
+    step = np.diff(time)
+    both = (before > 0) & (after > 0)
+    one = (before > 0) != (after > 0)
+    share = np.clip(np.maximum(before, after), 0, None) / (np.abs(before) + np.abs(after) + 1e-30)
+    return float(np.sum(step * both) + np.sum(step * share * one))
 
 
 def reverse_split(time, current):
@@ -292,11 +307,13 @@ def bias_start(folder):
 
 def switching(folder):
     record = read_record(os.path.join(folder, "search.txt"),
-                         ["run_count", "emf_last", "search_error", "cycle_period", "target_current"])
+                         ["run_count", "emf_last", "search_error", "cycle_period", "target_current",
+                          "search_cycles"])
     if abs(record["search_error"]) >= SWITCHING_CURRENT_TOLERANCE:
         raise MeasureError(f"EMF search ended {100 * record['search_error']:+.2f}% off the output "
                            f"current after {record['run_count']:.0f} runs")
-    columns = ["v_acp", "i_acp", "v_sw", "v_out", "i_vout", "i_pgnd", "i_vdrv", "v_gn", "v_gp"]
+    columns = ["v_acp", "i_acp", "v_sw", "v_out", "i_vout", "i_pgnd", "i_vdrv", "v_gn", "v_gp",
+               "v_hold_n", "v_hold_p"]
     table = read_table(os.path.join(folder, "switching.txt"), columns)
     period = record["cycle_period"]
     window = last_cycles(table, period, SWITCHING_CYCLES)
@@ -318,6 +335,11 @@ def switching(folder):
     on_p = crossings(time, window["v_gp"], level_p, False, level_p + GATE_THRESHOLD_P / 2)
     off_p = crossings(time, window["v_gp"], level_p, True, level_p - GATE_THRESHOLD_P / 2)
 
+    # excursion past each rail and gate state
+    past = {"n": -window["v_sw"], "p": window["v_sw"] - window["v_out"]}
+    gate_off = {"n": window["v_gn"] < GATE_THRESHOLD_N, "p": window["v_gp"] > level_p}
+    forward = {"n": window["i_pgnd"], "p": window["i_vout"]}
+
     figures = {}
     half = period / 2
     for name, ends, reaches, ons, offs in (("n", end_n, reach_low, on_n, off_n),
@@ -328,10 +350,55 @@ def switching(folder):
             raise MeasureError(f"the {name} switch has no gate edge near its current's zero "
                                f"crossing or near sw reaching its rail")
         quick = sum(np.any((offs > on) & (offs <= on + QUICK_TURN_OFF)) for on in ons)
+
+        # excursions, from arrival to turn-off and just after turn-off
+        on_excursion = []
+        for reach in reaches:
+            later = offs[(offs > reach) & (offs < reach + period)]
+            stop = later[0] if len(later) else reach + half
+            keep = (time >= reach) & (time <= stop)
+            if np.any(keep):
+                on_excursion.append(np.max(past[name][keep]))
+        off_excursion = []
+        for off in offs:
+            keep = (time >= off) & (time <= off + SW_OFF_SPAN)
+            if np.any(keep):
+                off_excursion.append(np.max(past[name][keep]))
+        if not on_excursion or not off_excursion:
+            raise MeasureError(f"the {name} switch has no conduction inside the measured cycles")
+
+        # arrivals at the rail ahead of the gate
+        late_cycles = 0
+        late_time = 0.0
+        excess = np.where(gate_off[name], past[name] - LATE_EXCURSION, -1.0)
+        for reach in reaches:
+            later = np.concatenate((ons[ons > reach], offs[offs > reach]))
+            stop = min(later.min(), reach + half) if len(later) else reach + half
+            keep = (time >= reach) & (time <= stop)
+            if np.any(excess[keep] > 0):
+                late_cycles += 1
+                late_time += time_above(time[keep], excess[keep])
+
+        # The gate charge of MN and MP returns through pgnd and vout, so each gate edge puts a
+        # spike on the forward current. The peak is taken away from the edges and the current
+        # at turn-off just ahead of the falling edge.
+        edges = np.concatenate((ons, offs))
+        quiet = np.min(np.abs(time[:, None] - edges[None, :]), axis=1) > EDGE_GUARD
+        peak = np.max(forward[name][quiet])
+        strong = sum(np.interp(off - EDGE_LEAD, time, forward[name]) > STRONG_OFF_SHARE * peak
+                     for off in offs)
+
         figures[f"toff_{name}_ns"] = 1e9 * float(np.mean(turn_off))
         figures[f"toff_{name}_late_ns"] = 1e9 * float(np.max(turn_off))
         figures[f"landing_{name}_ns"] = 1e9 * float(np.mean(landing))
         figures[f"landing_{name}_late_ns"] = 1e9 * float(np.max(landing))
+        figures[f"landing_{name}_last_ns"] = 1e9 * float(landing[-1])
+        figures[f"sw_on_{name}_v"] = float(np.max(on_excursion))
+        figures[f"sw_off_{name}_v"] = float(np.max(off_excursion))
+        figures[f"late_share_{name}"] = min(late_cycles / SWITCHING_CYCLES, 1.0)
+        figures[f"late_{name}_ns"] = 1e9 * late_time / SWITCHING_CYCLES
+        figures[f"hold_{name}_v"] = mean(time, window[f"v_hold_{name}"])
+        figures[f"strong_off_{name}"] = float(strong)
         figures[f"g{name}_rises_per_cycle"] = len(ons) / SWITCHING_CYCLES
         figures[f"quick_off_{name}"] = float(quick)
 
@@ -342,6 +409,8 @@ def switching(folder):
     figures["coil_peak_ma"] = 1e3 * float(np.max(np.abs(coil)))
     figures["emf"] = record["emf_last"]
     figures["current_error_pct"] = 100 * record["search_error"]
+    figures["search_runs"] = round(record["run_count"])
+    figures["search_cycles"] = round(record["search_cycles"])
     return figures
 
 

@@ -125,16 +125,36 @@ beside the IP, so the drawn core can still be compared with its schematic.
 | coldstart | `benches/coldstart.sp` | cycles, vout_max |
 | passive | `benches/passive.sp` | the steady figures with the bias held off (vout is the row passive_1v8) |
 | bias_start | `benches/bias_start.sp` | ibias_ua, ready_v, the gate states while ready is low |
-| switching | `benches/switching.sp` | per switch the turn-off error, turn-on landing, gate rises per cycle and quick turn-offs, the overshoot past each rail, idrv_ua, vin_peak, coil_peak_ma |
+| switching | `benches/switching.sp` | per switch the turn-off error, turn-on landing, excursions past the rail at turn-on and turn-off, late share, hold voltage, strong turn-offs, gate rises per cycle and quick turn-offs, the overshoot past each rail, idrv_ua, vin_peak, coil_peak_ma |
 | comparator_ramp | `benches/comparator_ramp.sp` | toff_n_ns, toff_p_ns |
 | clamp_iv | `benches/clamp_iv.sp` | leak_4v0_ua, hold_5v0_ma, trip_1ma_v |
 
 The steady, coldstart and passive benches find the EMF by proportional correction over short runs,
 each continuing from the last one's end state, starting at 4/pi of the asked peak and moving at
 most 10% a run, until the input peak is within 1% of the asked one, and fail after six runs. The
-switching bench holds the output at 1.7 times the asked peak behind the reservoir's ESR and
-corrects the EMF on the output current instead, by a secant limited to 4% a run, within 2% after
-at most seven runs.
+switching bench holds the output at vheld (by default 1.7 times the asked peak) behind the
+reservoir's ESR and corrects the EMF on the output current instead, with vheld/rload as the
+target. Both parameters can be set with `--at`. The coil envelope takes about ten cycles to settle
+after an EMF step, so each run's settled current is extrapolated from its last three cycle means.
+The first step assumes that the current grows with the EMF's excess over 2/pi of vheld (the
+fundamental of the sw square wave), and later steps are a secant. The first run is 16 cycles and
+later ones 8, and the search stops within 1% after at most six runs. The 20 cycles that follow at
+the last EMF are the measured window, and the run fails if their mean output current is 2% or
+more off the target.
+
+The switching figures are taken over the measured window. Each MN figure (n) below has an MP twin
+(p) of the same name.
+
+| Figure | Meaning |
+|---|---|
+| landing_n_ns, landing_n_late_ns, landing_n_last_ns | gate threshold crossing minus sw reaching the rail, as mean, latest and last cycle |
+| sw_on_n_v | largest excursion of sw past the rail from its arrival to the switch's turn-off |
+| sw_off_n_v | largest excursion in the 3 ns after the gate's turn-off crossing |
+| late_share_n, late_n_ns | share of cycles, and time per cycle, with sw more than 50 mV past the rail while the gate is still off (gn below 0.8 V, gp above vout - 1.0 V) |
+| hold_n_v | mean voltage of the landing loop's hold capacitor (xon_n.hold, xon_p.hold) |
+| strong_off_n | turn-offs with the forward current (i_pgnd, i_vout) above a quarter of its peak |
+| search_runs, search_cycles | runs and cycles of the EMF search before the window |
+
 `easvdr/measure.py` computes the figures from what the decks write and fails on a missing,
 garbled, truncated or short waveform. Its tests are in `tests/`, with inputs in `tests/cases/`.
 
@@ -153,7 +173,8 @@ make test      # measurement tests, then signoff run on every configuration, the
 ```
 
 Both create the Python environment in `.venv` (numpy, scipy, matplotlib, pytest) on first use.
-`make switching` (tt at 1.2, 1.5 and 2.0 V peak), `make coldstart`, `make passive`,
+`make switching` (tt at 1.2, 1.5 and 2.0 V peak), `make switching-range` (tt at 1.5 V peak with
+the output held at 1.8 V, and into 500 ohm and 5 kohm), `make coldstart`, `make passive`,
 `make bias_start`, `make clamp` and `make comparator` run the other benches. CI runs `.ci/run`, which installs make and python3-venv and then calls `make test`.
 
 ## Run times

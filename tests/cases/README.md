@@ -7,11 +7,22 @@ five cycles, reverse pulses of 2% and 1% on the two paths in both orders, 100 uA
 pulses averaging 30 uA into sw_sense, and a cold-start output that crosses 2.7 V on a crest near
 cycle 195, falls back and holds from cycle 232.
 
-`make_switching_cases.py` writes the switching bench cases: `switching_clean` (3.5 cycles with
-the output held at 2.55 V, each gate crossing its threshold at a known time from the current's
-zero crossing and from sw's arrival at the rail, sw 0.05 V past each rail), `switching_double`
-(the same with a second rise of gn in each cycle) and `switching_search_off` (a search record
-left 5% off the output current).
+`make_switching_cases.py` writes the switching bench cases, each 20.5 cycles with the output
+held at 2.55 V and piecewise linear edges on a grid that holds every corner:
+
+- `switching_clean`: each gate crosses its threshold at a known time from the current's zero
+  crossing and from sw's arrival at the rail. While a switch conducts, sw dips 0.15 V (MN) and
+  0.12 V (MP) past the rail, and its turn-off kicks sw 0.40 V and 0.22 V past it. Each turn-off
+  adds a gate charge spike of 6 mA (MN) and 20 mA (MP) to the forward current.
+- `switching_double`: the same with a second rise of gn in each cycle.
+- `switching_late` and `switching_late_reversed`: MN lands 4 ns late in five measured cycles and
+  MP in two, after the dip, MN turns off 12 ns early three times and MP once, and the deepest dip
+  and kick of each switch come early for one figure and late for the other. The second case is
+  the first in reverse cycle order, so its last MN landing is on time.
+- `switching_search_off` and `switching_search_under`: search records left 5% over and 2.1% under
+  the output current.
+- `switching_truncated`, `switching_garbled` and `switching_short`: a file cut inside a line, a
+  letter in a number, and 12.5 cycles.
 
 `make_bias_cases.py` writes the bias_start cases: `bias_ready` (ready rises at 1.62 V of vdda on
 the rising sweep and falls at 1.50 V on the falling one), `bias_ready_never` (ready never rises),

@@ -317,50 +317,57 @@ def switching(folder):
     table = read_table(os.path.join(folder, "switching.txt"), columns)
     period = record["cycle_period"]
     window = last_cycles(table, period, SWITCHING_CYCLES)
-    time = window["time"]
-    vout = mean(time, window["v_out"])
+    vout = mean(window["time"], window["v_out"])
     coil = window["i_acp"]
     arm = 0.2 * np.max(np.abs(coil))
 
+    # Events are found on the whole file, which starts half a cycle ahead of the window, so
+    # the first edges of the window are armed. Only events inside the window are counted.
+    time = table["time"]
+    start = window["time"][0]
+
+    def inside(events):
+        return events[events >= start]
+
     # the coil current flows out of sw while MN conducts and into it while MP does
-    end_n = crossings(time, coil, 0.0, True, -arm)
-    end_p = crossings(time, coil, 0.0, False, arm)
-    reach_low = crossings(time, window["v_sw"], 0.0, False, vout / 2)
-    reach_high = crossings(time, window["v_sw"] - window["v_out"], 0.0, True, -vout / 2)
+    end_n = crossings(time, table["i_acp"], 0.0, True, -arm)
+    end_p = crossings(time, table["i_acp"], 0.0, False, arm)
+    reach_low = crossings(time, table["v_sw"], 0.0, False, vout / 2)
+    reach_high = crossings(time, table["v_sw"] - table["v_out"], 0.0, True, -vout / 2)
 
     # gate events, MN on with gn high and MP on with gp low
     level_p = vout - GATE_THRESHOLD_P
-    on_n = crossings(time, window["v_gn"], GATE_THRESHOLD_N, True, GATE_THRESHOLD_N / 2)
-    off_n = crossings(time, window["v_gn"], GATE_THRESHOLD_N, False, GATE_THRESHOLD_N * 1.5)
-    on_p = crossings(time, window["v_gp"], level_p, False, level_p + GATE_THRESHOLD_P / 2)
-    off_p = crossings(time, window["v_gp"], level_p, True, level_p - GATE_THRESHOLD_P / 2)
+    on_n = crossings(time, table["v_gn"], GATE_THRESHOLD_N, True, GATE_THRESHOLD_N / 2)
+    off_n = crossings(time, table["v_gn"], GATE_THRESHOLD_N, False, GATE_THRESHOLD_N * 1.5)
+    on_p = crossings(time, table["v_gp"], level_p, False, level_p + GATE_THRESHOLD_P / 2)
+    off_p = crossings(time, table["v_gp"], level_p, True, level_p - GATE_THRESHOLD_P / 2)
 
     # excursion past each rail and gate state
-    past = {"n": -window["v_sw"], "p": window["v_sw"] - window["v_out"]}
-    gate_off = {"n": window["v_gn"] < GATE_THRESHOLD_N, "p": window["v_gp"] > level_p}
-    forward = {"n": window["i_pgnd"], "p": window["i_vout"]}
+    past = {"n": -table["v_sw"], "p": table["v_sw"] - table["v_out"]}
+    gate_off = {"n": table["v_gn"] < GATE_THRESHOLD_N, "p": table["v_gp"] > level_p}
+    forward = {"n": table["i_pgnd"], "p": table["i_vout"]}
 
     figures = {}
     half = period / 2
     for name, ends, reaches, ons, offs in (("n", end_n, reach_low, on_n, off_n),
                                            ("p", end_p, reach_high, on_p, off_p)):
-        turn_off = nearest_after(offs, ends, -half / 2, half / 2)
-        landing = nearest_after(ons, reaches, -half / 2, half / 2)
+        turn_off = nearest_after(offs, inside(ends), -half / 2, half / 2)
+        landing = nearest_after(ons, inside(reaches), -half / 2, half / 2)
         if len(turn_off) == 0 or len(landing) == 0:
             raise MeasureError(f"the {name} switch has no gate edge near its current's zero "
                                f"crossing or near sw reaching its rail")
-        quick = sum(np.any((offs > on) & (offs <= on + QUICK_TURN_OFF)) for on in ons)
+        quick = sum(np.any((offs > on) & (offs <= on + QUICK_TURN_OFF)) for on in inside(ons))
 
         # excursions, from arrival to turn-off and just after turn-off
         on_excursion = []
-        for reach in reaches:
+        for reach in inside(reaches):
             later = offs[(offs > reach) & (offs < reach + period)]
             stop = later[0] if len(later) else reach + half
             keep = (time >= reach) & (time <= stop)
             if np.any(keep):
                 on_excursion.append(np.max(past[name][keep]))
         off_excursion = []
-        for off in offs:
+        for off in inside(offs):
             keep = (time >= off) & (time <= off + SW_OFF_SPAN)
             if np.any(keep):
                 off_excursion.append(np.max(past[name][keep]))
@@ -371,7 +378,7 @@ def switching(folder):
         late_cycles = 0
         late_time = 0.0
         excess = np.where(gate_off[name], past[name] - LATE_EXCURSION, -1.0)
-        for reach in reaches:
+        for reach in inside(reaches):
             later = np.concatenate((ons[ons > reach], offs[offs > reach]))
             stop = min(later.min(), reach + half) if len(later) else reach + half
             keep = (time >= reach) & (time <= stop)
@@ -383,10 +390,10 @@ def switching(folder):
         # spike on the forward current. The peak is taken away from the edges and the current
         # at turn-off just ahead of the falling edge.
         edges = np.concatenate((ons, offs))
-        quiet = np.min(np.abs(time[:, None] - edges[None, :]), axis=1) > EDGE_GUARD
+        quiet = (time >= start) & (np.min(np.abs(time[:, None] - edges[None, :]), axis=1) > EDGE_GUARD)
         peak = np.max(forward[name][quiet])
         strong = sum(np.interp(off - EDGE_LEAD, time, forward[name]) > STRONG_OFF_SHARE * peak
-                     for off in offs)
+                     for off in inside(offs))
 
         figures[f"toff_{name}_ns"] = 1e9 * float(np.mean(turn_off))
         figures[f"toff_{name}_late_ns"] = 1e9 * float(np.max(turn_off))
@@ -397,14 +404,14 @@ def switching(folder):
         figures[f"sw_off_{name}_v"] = float(np.max(off_excursion))
         figures[f"late_share_{name}"] = min(late_cycles / SWITCHING_CYCLES, 1.0)
         figures[f"late_{name}_ns"] = 1e9 * late_time / SWITCHING_CYCLES
-        figures[f"hold_{name}_v"] = mean(time, window[f"v_hold_{name}"])
+        figures[f"hold_{name}_v"] = mean(window["time"], window[f"v_hold_{name}"])
         figures[f"strong_off_{name}"] = float(strong)
-        figures[f"g{name}_rises_per_cycle"] = len(ons) / SWITCHING_CYCLES
+        figures[f"g{name}_rises_per_cycle"] = len(inside(ons)) / SWITCHING_CYCLES
         figures[f"quick_off_{name}"] = float(quick)
 
     figures["sw_over_low_v"] = float(np.max(-window["v_sw"]))
     figures["sw_over_high_v"] = float(np.max(window["v_sw"] - window["v_out"]))
-    figures["idrv_ua"] = 1e6 * mean(time, window["i_vdrv"])
+    figures["idrv_ua"] = 1e6 * mean(window["time"], window["i_vdrv"])
     figures["vin_peak"] = (window["v_acp"].max() - window["v_acp"].min()) / 2
     figures["coil_peak_ma"] = 1e3 * float(np.max(np.abs(coil)))
     figures["emf"] = record["emf_last"]

@@ -79,6 +79,13 @@ def test_latest_landing_is_the_last_cycle():
     assert figures("switching_late_reversed")["landing_n_last_ns"] == pytest.approx(-0.2, abs=0.03)
 
 
+def test_first_landing_of_the_window_is_counted():
+    result = figures("switching_window_edge")
+    assert result["late_share_p"] == pytest.approx(0.05)
+    assert result["landing_p_late_ns"] == pytest.approx(4.0, abs=0.03)
+    assert result["gp_rises_per_cycle"] == 1.0
+
+
 def test_extra_pulse_is_counted():
     result = figures("switching_double")
     assert result["gn_rises_per_cycle"] == 2.0

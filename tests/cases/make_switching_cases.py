@@ -81,7 +81,7 @@ def spike_corners(edges, height):
 
 def switching_case(folder, landing_n=None, landing_p=None, toff_n=None, toff_p=None,
                    dip_n=None, kick_n=None, dip_p=None, kick_p=None, extra_n_pulse=False,
-                   cycles=CYCLES, cut=None, garble=False):
+                   cycles=CYCLES, cut=None, garble=False, delay=0.0):
     """Cycle k runs MP's conduction and then MN's. Each list has one value per cycle, from the
     cycle before the file to the one after it."""
     landing_n = landing_n or uniform(LANDING_N, cycles)
@@ -130,9 +130,10 @@ def switching_case(folder, landing_n=None, landing_p=None, toff_n=None, toff_p=N
     spike_n = spike_corners(n_edges, SPIKE_N)
     spike_p = spike_corners(p_edges, SPIKE_P)
     corner_times += [moment for moment, _ in spike_n + spike_p]
-    end = START + (cycles + 0.5) * PERIOD
-    time = np.union1d(np.arange(START, end, COARSE_STEP), corner_times)
-    time = time[(time >= START) & (time <= end)]
+    first = START + delay
+    end = first + (cycles + 0.5) * PERIOD
+    time = np.union1d(np.arange(first, end, COARSE_STEP), corner_times + [first, end])
+    time = time[(time >= first) & (time <= end)]
     time = np.unique(np.round(time, 13))
 
     sw = np.interp(time, [moment for moment, _ in corners], [value for _, value in corners])
@@ -200,6 +201,12 @@ def main():
     search_record("switching_late")
     late_case("switching_late_reversed", reverse=True)
     search_record("switching_late_reversed")
+    # the window opens while sw rises to vout, ahead of a late MP landing
+    landing_p = uniform(LANDING_P)
+    landing_p[1] = 4.0
+    switching_case("switching_window_edge", landing_p=landing_p, delay=2.31e-9)
+    search_record("switching_window_edge")
+
     switching_case("switching_search_off")
     search_record("switching_search_off", error=0.05)
     switching_case("switching_search_under")

@@ -19,6 +19,8 @@ held at 2.55 V and piecewise linear edges on a grid that holds every corner:
   MP in two, after the dip, MN turns off 12 ns early three times and MP once, and the deepest dip
   and kick of each switch come early for one figure and late for the other. The second case is
   the first in reverse cycle order, so its last MN landing is on time.
+- `switching_window_edge`: the clean case started 2.31 ns later, so the measured window opens
+  while sw rises to vout, just ahead of an MP landing 4 ns late.
 - `switching_search_off` and `switching_search_under`: search records left 5% over and 2.1% under
   the output current.
 - `switching_truncated`, `switching_garbled` and `switching_short`: a file cut inside a line, a

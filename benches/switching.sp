@@ -30,18 +30,20 @@ set num_threads=1
 option method=gear
 let period = 1/fsw
 let first_cycles = 16
-let more_cycles = 8
+let more_cycles = 10
+let block = 3
 let window = 20
-let max_runs = 6
+let max_runs = 5
 let target = vout_held/rload_ohm
 let knee = 2*vout_held/pi
 
 * EMF SEARCH ON THE SETTLED OUTPUT CURRENT
 * The coil envelope settles by about a third a cycle after each EMF step, so
-* the settled current is extrapolated from the last three cycle means of a run
-* (Aitken). The current grows about as the EMF's excess over the fundamental
-* of the sw square wave (knee), which gives the first step. Later steps are a
-* secant on the settled currents.
+* the settled current is extrapolated from the means of the last three blocks
+* of a run (Aitken). A block is three cycles because the switching can fall
+* into a pattern that repeats every three cycles. The current grows about as
+* the EMF's excess over the fundamental of the sw square wave (knee), which
+* gives the first step. Later steps are a secant on the settled currents.
 let runs = 0
 let emf = 1.16*vout_held/1.7
 let emf_prev = 0
@@ -53,30 +55,30 @@ tran 10p 2000u 0 50p uic
 while runs < max_runs
   let runs = runs + 1
 
-  * cycle means
-  let t_a = t_end - 3*period
-  let t_b = t_end - 2*period
-  let t_c = t_end - period
-  meas tran cycle_a avg i(vvout) from=$&t_a to=$&t_b
-  meas tran cycle_b avg i(vvout) from=$&t_b to=$&t_c
-  meas tran cycle_c avg i(vvout) from=$&t_c to=$&t_end
-  let rise_b = cycle_b - cycle_a
-  let rise_c = cycle_c - cycle_b
-  let settled = cycle_c
+  * block means
+  let t_a = t_end - 3*block*period
+  let t_b = t_end - 2*block*period
+  let t_c = t_end - block*period
+  meas tran block_a avg i(vvout) from=$&t_a to=$&t_b
+  meas tran block_b avg i(vvout) from=$&t_b to=$&t_c
+  meas tran block_c avg i(vvout) from=$&t_c to=$&t_end
+  let rise_b = block_b - block_a
+  let rise_c = block_c - block_b
+  let settled = block_c
   if rise_b*rise_c > 0
     if abs(rise_c) < 0.8*abs(rise_b)
-      let settled = cycle_c - rise_c*rise_c/(rise_c - rise_b)
+      let settled = block_c - rise_c*rise_c/(rise_c - rise_b)
     end
   end
   let error = settled/target - 1
-  echo search run $&runs emf $&emf settled $&settled last $&cycle_c
+  echo search run $&runs emf $&emf settled $&settled last $&block_c
   if abs(error) < 0.01
     break
   end
 
   * next EMF
   if runs < max_runs
-    let step = 0.02*emf
+    let step = 0.02*emf*(target - settled)/abs(target - settled)
     if emf > 1.02*knee
       if settled > 0
         let step = (target - settled)*(emf - knee)/settled

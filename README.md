@@ -135,10 +135,10 @@ most 10% a run, until the input peak is within 1% of the asked one, and fail aft
 switching bench holds the output at vheld (by default 1.7 times the asked peak) behind the
 reservoir's ESR and corrects the EMF on the output current instead, with vheld/rload as the
 target. Both parameters can be set with `--at`. The coil envelope takes about ten cycles to settle
-after an EMF step, so each run's settled current is extrapolated from its last three cycle means.
-The first step assumes that the current grows with the EMF's excess over 2/pi of vheld (the
+after an EMF step, so each run's settled current is extrapolated from the means of its last three
+blocks of three cycles. The first step assumes that the current grows with the EMF's excess over 2/pi of vheld (the
 fundamental of the sw square wave), and later steps are a secant. The first run is 16 cycles and
-later ones 8, and the search stops within 1% after at most six runs. The 20 cycles that follow at
+later ones 10, and the search stops within 1% after at most five runs. The 20 cycles that follow at
 the last EMF are the measured window, and the run fails if their mean output current is 2% or
 more off the target.
 

@@ -12,5 +12,5 @@ It still ends off target while the switching runs away, and the measurement fail
 must. The switching bench corrects the EMF on the output current instead. A secant limited to 4% a
 step, on the mean current of each run's last three cycles, ended 9.8% off after nine runs at tt,
 1.5 V peak, because the coil envelope had not settled. It now extrapolates each run's settled
-current from its last three cycle means and takes its first step from the EMF's excess over the
-fundamental of the sw square wave, and it ended within 0.1% after two runs.
+current from the means of its last three blocks of three cycles and takes its first step from
+the EMF's excess over the fundamental of the sw square wave.

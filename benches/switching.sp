@@ -38,7 +38,7 @@ let target = vout_held/rload_ohm
 let knee = 2*vout_held/pi
 
 * EMF SEARCH ON THE SETTLED OUTPUT CURRENT
-* The coil envelope settles by about a third a cycle after each EMF step, so
+* The output current error falls by about a third each cycle after an EMF step, so
 * the settled current is extrapolated from the means of the last three blocks
 * of a run (Aitken). A block is three cycles because the switching can fall
 * into a pattern that repeats every three cycles. The current grows about as
@@ -90,8 +90,8 @@ while runs < max_runs
         let step = (target - settled)/slope
       end
     end
-    if abs(step) > 0.04*emf
-      let step = 0.04*emf*step/abs(step)
+    if abs(step) > 0.08*emf
+      let step = 0.08*emf*step/abs(step)
     end
     let emf_prev = emf
     let settled_prev = settled

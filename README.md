@@ -130,17 +130,17 @@ beside the IP, so the drawn core can still be compared with its schematic.
 | clamp_iv | `benches/clamp_iv.sp` | leak_4v0_ua, hold_5v0_ma, trip_1ma_v |
 
 The steady, coldstart and passive benches find the EMF by proportional correction over short runs,
-each continuing from the last one's end state, starting at 4/pi of the asked peak and moving at
-most 10% a run, until the input peak is within 1% of the asked one, and fail after six runs. The
+each continuing from the last one's end state, starting at 4/pi of the asked peak and moving at most
+10% a run, until the input peak is within 1% of the asked one, and fail after six runs. The
 switching bench holds the output at vheld (by default 1.7 times the asked peak) behind the
-reservoir's ESR and corrects the EMF on the output current instead, with vheld/rload as the
-target. Both parameters can be set with `--at`. The coil envelope takes about ten cycles to settle
-after an EMF step, so each run's settled current is extrapolated from the means of its last three
-blocks of three cycles. The first step assumes that the current grows with the EMF's excess over 2/pi of vheld (the
-fundamental of the sw square wave), and later steps are a secant. The first run is 16 cycles and
-later ones 10, and the search stops within 1% after at most five runs. The 20 cycles that follow at
-the last EMF are the measured window, and the run fails if their mean output current is 2% or
-more off the target.
+reservoir's ESR and corrects the EMF on the output current instead, with vheld/rload as the target.
+Both parameters can be set with `--at`. The coil envelope takes about ten cycles to settle after an
+EMF step, so each run's settled current is extrapolated from the means of its last three blocks of
+three cycles. The first step assumes that the current grows with the EMF's excess over 2/pi of vheld
+(the fundamental of the sw square wave), and later steps are a secant, each limited to 8% of the
+EMF. The first run is 16 cycles and later ones 10, and the search stops within 1% after at most five
+runs. The 20 cycles that follow at the last EMF are the measured window, and the run fails if their
+mean output current is 2% or more off the target.
 
 The switching figures are taken over the measured window. Each MN figure (n) below has an MP twin
 (p) of the same name.

@@ -11,9 +11,14 @@ MAX_DRIFT_PCT = 2.0
 COLDSTART_CYCLES = 300
 COLDSTART_VCR = 1.5
 MIN_POINTS_PER_CYCLE = 40
-SWITCHING_CYCLES = 3
+SWITCHING_CYCLES = 20
 SWITCHING_CURRENT_TOLERANCE = 0.02
 QUICK_TURN_OFF = 2e-9
+SW_OFF_SPAN = 3e-9
+LATE_EXCURSION = 0.05
+STRONG_OFF_SHARE = 0.25
+EDGE_GUARD = 1e-9
+EDGE_LEAD = 0.5e-9
 # Gate levels at which MN and MP conduct 0.1 uA per square at tt (scratch DC sweep of the
 # switches). They move by about 0.15 V over the corners, which is tens of ps on a gate edge.
 GATE_THRESHOLD_N = 0.8
@@ -135,6 +140,16 @@ def nearest_after(events, moments, earliest, latest):
         if len(near):
             found.append(near[np.argmin(np.abs(near - moment))] - moment)
     return np.array(found)
+
+
+def time_above(time, value):
+    """Time for which a piecewise linear value is above zero."""
+    before, after = value[:-1], value[1:]
+    step = np.diff(time)
+    both = (before > 0) & (after > 0)
+    one = (before > 0) != (after > 0)
+    share = np.clip(np.maximum(before, after), 0, None) / (np.abs(before) + np.abs(after) + 1e-30)
+    return float(np.sum(step * both) + np.sum(step * share * one))
 
 
 def reverse_split(time, current):
@@ -292,56 +307,117 @@ def bias_start(folder):
 
 def switching(folder):
     record = read_record(os.path.join(folder, "search.txt"),
-                         ["run_count", "emf_last", "search_error", "cycle_period", "target_current"])
+                         ["run_count", "emf_last", "search_error", "cycle_period", "target_current",
+                          "search_cycles"])
     if abs(record["search_error"]) >= SWITCHING_CURRENT_TOLERANCE:
         raise MeasureError(f"EMF search ended {100 * record['search_error']:+.2f}% off the output "
                            f"current after {record['run_count']:.0f} runs")
-    columns = ["v_acp", "i_acp", "v_sw", "v_out", "i_vout", "i_pgnd", "i_vdrv", "v_gn", "v_gp"]
+    columns = ["v_acp", "i_acp", "v_sw", "v_out", "i_vout", "i_pgnd", "i_vdrv", "v_gn", "v_gp",
+               "v_hold_n", "v_hold_p"]
     table = read_table(os.path.join(folder, "switching.txt"), columns)
     period = record["cycle_period"]
     window = last_cycles(table, period, SWITCHING_CYCLES)
-    time = window["time"]
-    vout = mean(time, window["v_out"])
+    vout = mean(window["time"], window["v_out"])
     coil = window["i_acp"]
     arm = 0.2 * np.max(np.abs(coil))
 
+    # Events are found on the whole file, which starts half a cycle ahead of the window, so
+    # the first edges of the window are armed. Only events inside the window are counted.
+    time = table["time"]
+    start = window["time"][0]
+
+    def inside(events):
+        return events[events >= start]
+
     # the coil current flows out of sw while MN conducts and into it while MP does
-    end_n = crossings(time, coil, 0.0, True, -arm)
-    end_p = crossings(time, coil, 0.0, False, arm)
-    reach_low = crossings(time, window["v_sw"], 0.0, False, vout / 2)
-    reach_high = crossings(time, window["v_sw"] - window["v_out"], 0.0, True, -vout / 2)
+    end_n = crossings(time, table["i_acp"], 0.0, True, -arm)
+    end_p = crossings(time, table["i_acp"], 0.0, False, arm)
+    reach_low = crossings(time, table["v_sw"], 0.0, False, vout / 2)
+    reach_high = crossings(time, table["v_sw"] - table["v_out"], 0.0, True, -vout / 2)
 
     # gate events, MN on with gn high and MP on with gp low
     level_p = vout - GATE_THRESHOLD_P
-    on_n = crossings(time, window["v_gn"], GATE_THRESHOLD_N, True, GATE_THRESHOLD_N / 2)
-    off_n = crossings(time, window["v_gn"], GATE_THRESHOLD_N, False, GATE_THRESHOLD_N * 1.5)
-    on_p = crossings(time, window["v_gp"], level_p, False, level_p + GATE_THRESHOLD_P / 2)
-    off_p = crossings(time, window["v_gp"], level_p, True, level_p - GATE_THRESHOLD_P / 2)
+    on_n = crossings(time, table["v_gn"], GATE_THRESHOLD_N, True, GATE_THRESHOLD_N / 2)
+    off_n = crossings(time, table["v_gn"], GATE_THRESHOLD_N, False, GATE_THRESHOLD_N * 1.5)
+    on_p = crossings(time, table["v_gp"], level_p, False, level_p + GATE_THRESHOLD_P / 2)
+    off_p = crossings(time, table["v_gp"], level_p, True, level_p - GATE_THRESHOLD_P / 2)
+
+    # excursion past each rail and gate state
+    past = {"n": -table["v_sw"], "p": table["v_sw"] - table["v_out"]}
+    gate_off = {"n": table["v_gn"] < GATE_THRESHOLD_N, "p": table["v_gp"] > level_p}
+    forward = {"n": table["i_pgnd"], "p": table["i_vout"]}
 
     figures = {}
     half = period / 2
     for name, ends, reaches, ons, offs in (("n", end_n, reach_low, on_n, off_n),
                                            ("p", end_p, reach_high, on_p, off_p)):
-        turn_off = nearest_after(offs, ends, -half / 2, half / 2)
-        landing = nearest_after(ons, reaches, -half / 2, half / 2)
+        turn_off = nearest_after(offs, inside(ends), -half / 2, half / 2)
+        landing = nearest_after(ons, inside(reaches), -half / 2, half / 2)
         if len(turn_off) == 0 or len(landing) == 0:
             raise MeasureError(f"the {name} switch has no gate edge near its current's zero "
                                f"crossing or near sw reaching its rail")
-        quick = sum(np.any((offs > on) & (offs <= on + QUICK_TURN_OFF)) for on in ons)
+        quick = sum(np.any((offs > on) & (offs <= on + QUICK_TURN_OFF)) for on in inside(ons))
+
+        # excursions, from arrival to turn-off and just after turn-off
+        on_excursion = []
+        for reach in inside(reaches):
+            later = offs[(offs > reach) & (offs < reach + period)]
+            stop = later[0] if len(later) else reach + half
+            keep = (time >= reach) & (time <= stop)
+            if np.any(keep):
+                on_excursion.append(np.max(past[name][keep]))
+        off_excursion = []
+        for off in inside(offs):
+            keep = (time >= off) & (time <= off + SW_OFF_SPAN)
+            if np.any(keep):
+                off_excursion.append(np.max(past[name][keep]))
+        if not on_excursion or not off_excursion:
+            raise MeasureError(f"the {name} switch has no conduction inside the measured cycles")
+
+        # arrivals at the rail ahead of the gate
+        late_cycles = 0
+        late_time = 0.0
+        excess = np.where(gate_off[name], past[name] - LATE_EXCURSION, -1.0)
+        for reach in inside(reaches):
+            later = np.concatenate((ons[ons > reach], offs[offs > reach]))
+            stop = min(later.min(), reach + half) if len(later) else reach + half
+            keep = (time >= reach) & (time <= stop)
+            if np.any(excess[keep] > 0):
+                late_cycles += 1
+                late_time += time_above(time[keep], excess[keep])
+
+        # The gate charge of MN and MP returns through pgnd and vout, so each gate edge puts a
+        # spike on the forward current. The peak is taken away from the edges and the current
+        # at turn-off just ahead of the falling edge.
+        edges = np.concatenate((ons, offs))
+        quiet = (time >= start) & (np.min(np.abs(time[:, None] - edges[None, :]), axis=1) > EDGE_GUARD)
+        peak = np.max(forward[name][quiet])
+        strong = sum(np.interp(off - EDGE_LEAD, time, forward[name]) > STRONG_OFF_SHARE * peak
+                     for off in inside(offs))
+
         figures[f"toff_{name}_ns"] = 1e9 * float(np.mean(turn_off))
         figures[f"toff_{name}_late_ns"] = 1e9 * float(np.max(turn_off))
         figures[f"landing_{name}_ns"] = 1e9 * float(np.mean(landing))
         figures[f"landing_{name}_late_ns"] = 1e9 * float(np.max(landing))
-        figures[f"g{name}_rises_per_cycle"] = len(ons) / SWITCHING_CYCLES
+        figures[f"landing_{name}_last_ns"] = 1e9 * float(landing[-1])
+        figures[f"sw_on_{name}_v"] = float(np.max(on_excursion))
+        figures[f"sw_off_{name}_v"] = float(np.max(off_excursion))
+        figures[f"late_share_{name}"] = min(late_cycles / SWITCHING_CYCLES, 1.0)
+        figures[f"late_{name}_ns"] = 1e9 * late_time / SWITCHING_CYCLES
+        figures[f"hold_{name}_v"] = mean(window["time"], window[f"v_hold_{name}"])
+        figures[f"strong_off_{name}"] = float(strong)
+        figures[f"g{name}_rises_per_cycle"] = len(inside(ons)) / SWITCHING_CYCLES
         figures[f"quick_off_{name}"] = float(quick)
 
     figures["sw_over_low_v"] = float(np.max(-window["v_sw"]))
     figures["sw_over_high_v"] = float(np.max(window["v_sw"] - window["v_out"]))
-    figures["idrv_ua"] = 1e6 * mean(time, window["i_vdrv"])
+    figures["idrv_ua"] = 1e6 * mean(window["time"], window["i_vdrv"])
     figures["vin_peak"] = (window["v_acp"].max() - window["v_acp"].min()) / 2
     figures["coil_peak_ma"] = 1e3 * float(np.max(np.abs(coil)))
     figures["emf"] = record["emf_last"]
     figures["current_error_pct"] = 100 * record["search_error"]
+    figures["search_runs"] = round(record["run_count"])
+    figures["search_cycles"] = round(record["search_cycles"])
     return figures
 
 

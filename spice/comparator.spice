@@ -10,29 +10,73 @@ xdiode_n ibp ibp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=12 as=12 pd=41
 
 * LOW-SIDE TURN-ON DETECTOR
 
-* request rises once sw falls below Von, the drop of xlevel_bottom above vss.
-* The sense device is native and matches xlevel_top, so the line stays under
-* vdda down to about 2 V and the trip follows the corner like the drivers.
+* Von is set by hold and sits about 0.45 V below it. The sense node early can
+* fall no lower than sw, and an inverter on it tripped only near 1 V, so its
+* fall is coupled into the gate of a PMOS held just off by a diode replica.
+* Each cycle the late detector pumps hold up by the charge it sees while sw is
+* at or below vss and MN's gate is still off, and the bleed pulls hold down.
 .subckt comparator_n_on sw vdda vss vbp vbn ready armed gate request
 
-* gate line
-xsource_level level vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=6 as=6 pd=21 ps=21 ; 5 uA
-xlevel_top level level level_mid vss sky130_fd_pr__nfet_05v0_nvt w=30 l=1 ad=9 as=9 pd=31 ps=31 ; native, matches the sense device
-xlevel_bottom level_mid level_mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; narrow and long, its drop is Von
-xcap_level vss level vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=6 as=6 pd=21 ps=21 ; holds the line against the kick from sw
+* HOLD
+xcap_hold vss hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=16 ad=6 as=6 pd=21 ps=21 ; about 1 pF, keeps the sense gate's kick near 0.25 V
+xbleed hold vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.6 as=0.6 pd=3 ps=3 ; about 0.5 uA, hold falls 25 mV a cycle
+xreset hold ready vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; parks hold at vdda, the early end, within a cycle
 
-* common-gate sense
+* SENSE
 xsource_early early vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=6 as=6 pd=21 ps=21 ; 5 uA
-xsense early level sw vss sky130_fd_pr__nfet_05v0_nvt w=30 l=1 ad=9 as=9 pd=31 ps=31 ; native, as the top level device
+xsense early hold sw vss sky130_fd_pr__nfet_05v0_nvt w=40 l=1 ad=12 as=12 pd=41 ps=41 ; native and wide, early falls within 0.15 ns of the trip
 xkeep_early early vss vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; long, holds early high with no bias
+
+* RESTORE
+* The restore is released once MN is armed again, because Von sits up to 2 V
+* above vss, where high_b is still low, and a restore left on fights the trip.
 xhigh_n high_b sw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; high_b falls once sw rises past about 1 V
 xhigh_p high_b sw vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; no static current at either rail
-xrestore early high_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; restores early within 1 to 3 ns of sw rising, the 5 uA source alone took 3 to 7 ns
+xrestore_armed restore armed vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; same as xrestore
+xrestore early high_b restore vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; restores early within about 1 ns of sw rising
 
-* output, high while sw is below Von
-xrequest_p request early vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=17 ps=17 ; strong side, early falls only as fast as sw
-xrequest_n request early vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; weak side
+* TRIP
+xdiode_ref ref ref vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9 ; half of xtrip_p
+xsink_ref ref vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; 0.5 uA
+xcap_ref vss ref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=15 ad=6 as=6 pd=21 ps=21 ; about 0.9 pF, takes the coupled charge back each cycle
+xbias_res ref trip_gate vss sky130_fd_pr__res_high_po_0p35 l=40 ; about 43 kohm, about 5 ns with the coupling
+xcouple early trip_gate sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; about 100 fF, passes about 3/4 of early's fall
+xtrip_p trip trip_gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=17 ps=17 ; twice the reference, 1 uA at rest
+xtrip_n trip vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=0.5 ad=0.38 as=0.38 pd=2.1 ps=2.1 ; 2.5 uA, short for a small drain
+xkeep_trip trip vdda vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; long, holds trip low with no bias
+
+* OUTPUT
+xtrip_b_p trip_b trip vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; weak side, low threshold
+xtrip_b_n trip_b trip vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5 ; fast fall into the output's gate
+xrequest_p request trip_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=17 ps=17 ; drives the driver's set gate
+xrequest_n request trip_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; weak side
+
+* LATE DETECTOR
+* late_drain is precharged while sw is high and MN is not yet armed. Left
+* discharged by sw, it dumped its charge into the pump at every arming and
+* cancelled the bleed.
+xsource_line late_line vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=6 as=6 pd=21 ps=21 ; 5 uA
+xreplica late_line late_line vss vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; 1/40 of the late device, which conducts from sw near vss
+xcap_line late_line vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 0.2 pF against the kick from sw
+xlate late_drain late_line sw vss sky130_fd_pr__nfet_05v0_nvt w=20 l=1 ad=6 as=6 pd=21 ps=21 ; settles the landing within 0.1 ns at tt
+xwindow_gate late_mid gate_low late_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; small, little charge on late_mid
+xwindow_enable pump enable late_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; same as xwindow_gate
+xprecharge restore sw late_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; NMOS, stops a threshold under vdda near the pump's rest level
+xpump_diode pump pump vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5 ; small, little charge to move before the copy conducts
+xpump hold pump vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=32 l=0.5 ad=9.6 as=9.6 pd=33 ps=33 ; 8 times the late current
+
+* WINDOW
+xenable_b_pa enable_b armed vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; slow edges, minimum logic
+xenable_b_pb enable_b ready vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; as xenable_b_pa
+xenable_b_na enable_b armed enable_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; as xenable_b_pa
+xenable_b_nb enable_mid ready vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; as xenable_b_pa
+xenable_p enable enable_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; as xenable_b_pa
+xenable_n enable enable_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; as xenable_b_pa
+xgate_low_p gate_low gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; weak, trips near MN's threshold
+xgate_low_n gate_low gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5 ; fast fall, closes the window at the gate
+
 Cwire_early early vss 2f
+Cwire_trip trip vss 2f
 .ends comparator_n_on
 
 

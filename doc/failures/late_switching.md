@@ -242,12 +242,13 @@ from rest, so the loop starts from its early end when ready rises (about cycle 6
 | 2.55 V (EMF 1.74 V) | landing_n, cycles 10 to 16 | -0.10 ns |
 | same | landing_n, cycles 26 to 38 | +0.06 ns, settled |
 | same | hold, top of its ripple, settled | 2.27 V (2.66 V at ready) |
-| same | gate rises per cycle, MN on time | 1, 34 ns |
+| same | gn rises per cycle, MN on time | 1 (2 in cycle 6, as ready rises), 34 ns |
 | same | mean current of comparator_n_on from vdda | 23 uA |
 | 1.8 V (EMF 1.24 V) | landing_n | +1.26 ns, hold at its early end |
 | same | sw below vout when early starts to fall | 0.48 V |
 
-The budget of the block is 15 uA, so about 8 uA must still be found. The main shares are the early
+The landing jumps by 90 ps between cycles 20 and 21, so it moves in a step rather than smoothly
+with hold near the settled point. The budget of the block is 15 uA, so about 8 uA must still be found. The main shares are the early
 source (4.3 uA), the late line (5 uA), the trip stage (about 4 uA) and the request buffer charging
 the driver's input (3.6 uA). At 1.8 V the loop sits at its early end and MN lands on its body
 junction, as allowed below 2.7 V. The project's switching bench (tt, 1.5 V) gave landing_n

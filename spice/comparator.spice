@@ -55,8 +55,8 @@ xrequest_n request trip_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 
 * late_drain is precharged while sw is high and MN is not yet armed. Left
 * discharged by sw, it dumped its charge into the pump at every arming and
 * cancelled the bleed.
-xsource_line late_line vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=6 as=6 pd=21 ps=21 ; 5 uA
-xreplica late_line late_line vss vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; 1/40 of the late device, which conducts from sw near vss
+xsource_line late_line vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.5 as=1.5 pd=6 ps=6 ; 1.25 uA, a quarter unit
+xreplica late_line late_line vss vss sky130_fd_pr__nfet_05v0_nvt w=0.42 l=2 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; long, at a quarter of the current the late device conducts from sw near vss
 xcap_line late_line vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 0.2 pF against the kick from sw
 xlate late_drain late_line sw vss sky130_fd_pr__nfet_05v0_nvt w=20 l=1 ad=6 as=6 pd=21 ps=21 ; settles the landing within 0.1 ns at tt
 xwindow_gate late_mid gate_low late_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; small, little charge on late_mid

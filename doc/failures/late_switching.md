@@ -224,7 +224,8 @@ comparator_n_on now takes Von from a hold node (about 1 pF). The native sense de
 gate on hold, so Von sits about 0.45 V below it. A late detector (a native device with its source
 on sw and its gate on a replica line) conducts while sw is near or below vss, through a window
 that opens with armed and ready and closes when gn passes about 0.8 V. Its current is mirrored
-eight times into hold, and a 0.5 uA bleed pulls hold down by about 25 mV a cycle. While ready is
+eight times into hold, and a 0.5 uA bleed pulls hold down by about 25 mV a cycle. The replica line runs from a
+quarter unit (1.25 uA). While ready is
 low, hold is parked at vdda, which is the early end.
 
 We found that the sense node early cannot fall below sw, so an inverter on early trips only near
@@ -239,17 +240,18 @@ from rest, so the loop starts from its early end when ready rises (about cycle 6
 
 | Output held at | Figure | Result |
 |---|---|---|
-| 2.55 V (EMF 1.74 V) | landing_n, cycles 10 to 16 | -0.10 ns |
-| same | landing_n, cycles 26 to 38 | +0.06 ns, settled |
-| same | hold, top of its ripple, settled | 2.27 V (2.66 V at ready) |
+| 2.55 V (EMF 1.74 V) | landing_n, cycles 8 to 21 | -0.08 to -0.11 ns |
+| same | landing_n, cycles 26 to 38 | +0.04 to +0.05 ns, settled |
+| same | hold, top of its ripple, settled | 2.29 V (2.66 V at ready) |
 | same | gn rises per cycle, MN on time | 1 (2 in cycle 6, as ready rises), 34 ns |
-| same | mean current of comparator_n_on from vdda | 23 uA |
+| same | mean current of comparator_n_on from vdda | 19 uA |
 | 1.8 V (EMF 1.24 V) | landing_n | +1.26 ns, hold at its early end |
-| same | sw below vout when early starts to fall | 0.48 V |
+| same | sw below vout when early starts to fall | 0.47 V |
+| same | mean current of comparator_n_on from vdda | 15 uA |
 
-The landing jumps by 90 ps between cycles 20 and 21, so it moves in a step rather than smoothly
-with hold near the settled point. The budget of the block is 15 uA, so about 8 uA must still be found. The main shares are the early
-source (4.3 uA), the late line (5 uA), the trip stage (about 4 uA) and the request buffer charging
-the driver's input (3.6 uA). At 1.8 V the loop sits at its early end and MN lands on its body
-junction, as allowed below 2.7 V. The project's switching bench (tt, 1.5 V) gave landing_n
+The landing jumps by 70 ps between cycles 21 and 22, so it moves in a step rather than smoothly
+with hold near the settled point. The budget of the block is 15 uA, so about 4 uA must still be found at 2.55 V. The main shares are
+the early source (4.3 uA), the trip stage (about 4 uA), the request buffer charging the driver's
+input (3.6 uA) and the late line (1.25 uA). At 1.8 V the loop sits at its early end and MN lands on its body
+junction, as allowed below 2.7 V. The project's switching bench (tt, 1.5 V, run with a 5 uA late line) gave landing_n
 -0.11 ns, because its runs end about 20 cycles after ready, before the loop has travelled.

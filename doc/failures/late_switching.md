@@ -220,20 +220,19 @@ pending with the best figure above.
 
 ## Low-side turn-on landing loop
 
-comparator_n_on now takes Von from a hold node (about 1 pF). The native sense device has its
-gate on hold, so Von sits about 0.45 V below it. A late detector (a native device with its source
-on sw and its gate on a replica line) conducts while sw is near or below vss, through a window
-that opens with armed and ready and closes when gn passes about 0.8 V. Its current is mirrored
-eight times into hold, and a 0.5 uA bleed pulls hold down by about 25 mV a cycle. The replica line runs from a
-quarter unit (1.25 uA). While ready is
-low, hold is parked at vdda, which is the early end.
+comparator_n_on now takes Von from a hold node (about 1 pF). The native sense device has its gate on
+hold, so Von sits about 0.45 V below it. A late detector (a native device with its source on sw and
+its gate on a replica line) conducts while sw is near or below vss, through a window that opens with
+armed and ready and closes when gn passes about 0.8 V. Its current is mirrored eight times into
+hold, and a 0.5 uA bleed pulls hold down by about 25 mV a cycle. The replica line runs from a
+quarter unit (1.25 uA). While ready is low, hold is parked at vdda, which is the early end.
 
-We found that the sense node early cannot fall below sw, so an inverter on early trips only near
-1 V whatever Von is. A fold into a PMOS diode has the same limit, because the diode sits about
-1 V below vdda. The fall of early is therefore coupled (about 100 fF) into the gate of a PMOS that
-a diode replica holds just below conduction, and that PMOS drives the request buffer. The late
-path's drain is precharged while sw is high and MN is not armed. Without that, the node left
-discharged by sw dumped its charge into the pump at every arming and cancelled the bleed.
+We found that the sense node early cannot fall below sw, so an inverter on early trips only near 1 V
+whatever Von is. A fold into a PMOS diode has the same limit, because the diode sits about 1 V below
+vdda. The fall of early is therefore coupled (about 100 fF) into the gate of a PMOS that a diode
+replica holds just below conduction, and that PMOS drives the request buffer. The late path's drain
+is precharged while sw is high and MN is not armed. Without that, the node left discharged by sw
+dumped its charge into the pump at every arming and cancelled the bleed.
 
 Scratch runs of the switching deck with a fixed EMF, tt, 1.5 V peak, 1 kohm, schematic, starting
 from rest, so the loop starts from its early end when ready rises (about cycle 6):
@@ -249,9 +248,10 @@ from rest, so the loop starts from its early end when ready rises (about cycle 6
 | same | sw below vout when early starts to fall | 0.47 V |
 | same | mean current of comparator_n_on from vdda | 15 uA |
 
-The landing jumps by 70 ps between cycles 21 and 22, so it moves in a step rather than smoothly
-with hold near the settled point. The budget of the block is 15 uA, so about 4 uA must still be found at 2.55 V. The main shares are
-the early source (4.3 uA), the trip stage (about 4 uA), the request buffer charging the driver's
-input (3.6 uA) and the late line (1.25 uA). At 1.8 V the loop sits at its early end and MN lands on its body
-junction, as allowed below 2.7 V. The project's switching bench (tt, 1.5 V, run with a 5 uA late line) gave landing_n
--0.11 ns, because its runs end about 20 cycles after ready, before the loop has travelled.
+The landing jumps by 70 ps between cycles 21 and 22, so it moves in a step rather than smoothly with
+hold near the settled point. The budget of the block is 15 uA, so about 4 uA must still be found at
+2.55 V. The main shares are the early source (4.3 uA), the trip stage (about 4 uA), the request
+buffer charging the driver's input (3.6 uA) and the late line (1.25 uA). At 1.8 V the loop sits at
+its early end and MN lands on its body junction, as allowed below 2.7 V. The project's switching
+bench (tt, 1.5 V, run with a 5 uA late line) gave landing_n -0.11 ns, because its runs end about 20
+cycles after ready, before the loop has travelled.

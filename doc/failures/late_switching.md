@@ -253,5 +253,5 @@ hold near the settled point. The budget of the block is 15 uA, so about 4 uA mus
 2.55 V. The main shares are the early source (4.3 uA), the trip stage (about 4 uA), the request
 buffer charging the driver's input (3.6 uA) and the late line (1.25 uA). At 1.8 V the loop sits at
 its early end and MN lands on its body junction, as allowed below 2.7 V. The project's switching
-bench (tt, 1.5 V) gave landing_n -0.11 ns with one gn rise per cycle, because its runs end about 20
-cycles after ready, before the loop has travelled.
+bench (tt, 1.5 V) gave landing_n -0.11 ns with one gn rise per cycle, because its five runs end 26
+cycles after the start, about 20 cycles after ready, and the loop had not yet left its early end.

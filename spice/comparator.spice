@@ -38,21 +38,64 @@ Cwire_early early vss 2f
 
 * HIGH-SIDE TURN-ON DETECTOR
 
-* request rises once sw_sense passes a threshold voltage above vss. An NMOS
-* source line a few tens of mV above vss only slowed the trip, because the
-* sense current lifted it.
+* request rises once sw_sense passes the level line plus a native drop. The
+* level line follows hold (or vfloor, whichever is higher) through a matched
+* native follower, so the trip sits near max(hold, vfloor) above vss. A late
+* landing pulls hold down (earlier) and a steady bleed raises it each cycle.
 .subckt comparator_p_on sw_sense vdda vss vbp vbn ready armed gate request
 
+* LEVEL LINE
+xfollow vdda hold level vss sky130_fd_pr__nfet_05v0_nvt w=40 l=1 ad=12 as=12 pd=41 ps=41 ; matches the sense device
+xfollow_floor vdda vfloor level vss sky130_fd_pr__nfet_05v0_nvt w=40 l=1 ad=12 as=12 pd=41 ps=41 ; holds the trip above vfloor at the early end
+xsink_level level vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=6 ps=6 ; 5 uA, the sense current when tripped
+xcap_level level vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; about 1.8 pF against the kick from sw_sense
+
+* FLOOR
+xsource_floor vfloor vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=5 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; about 1 uA
+xdiode_floor vfloor vfloor vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; narrow and long, about 0.3 V at tt, the early end
+xcap_floor vfloor vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; about 0.8 pF, takes the late pulses
+
 * sense
-xsource_early early_b vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=6 as=6 pd=21 ps=21 ; 5 uA, also limits the sense current
-xsense early_b sw_sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=12 as=12 pd=41 ps=41 ; wide, trips a threshold above vss
-xkeep_early early_b vss vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; long, holds early_b high with no bias
-xrestore early_b sw_sense vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; restores early_b within 1 to 2 ns of sw_sense falling, the 5 uA source alone took 15 to 20 ns
+xsource_early early_top vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=6 as=6 pd=21 ps=21 ; 5 uA, also limits the sense current
+xkeep_early early_top vss vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; long, holds early_b high with no bias
+xcut early_b gate_on early_top vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5 ; opens while MP is on
+xrestore restore_mid sw_sense vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; restores early_b within 1 to 2 ns of sw_sense falling
+xrestore_enable early_b armed restore_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; open while armed, so the restore never fights the trip
+xsense early_b sw_sense level vss sky130_fd_pr__nfet_05v0_nvt w=40 l=1 ad=12 as=12 pd=41 ps=41 ; native, trips near the level line
 
 * output, high while sw_sense is above the trip
 xrequest_p request early_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=17 ps=17 ; drives the driver's set gate
 xrequest_n request early_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; weak side, raises the threshold
 Cwire_early early_b vss 2f
+
+* WINDOW
+xgate_on_p gate_on gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9 ; strong side, trips near vdda - 1.0 V
+xgate_on_n gate_on gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; weak side
+xgate_off_p gate_off gate_on vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+xgate_off_n gate_off gate_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; strong side, closes the window
+xarmed_b_p armed_b armed vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+xarmed_b_n armed_b armed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+xready_b_p ready_b ready vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+xready_b_n ready_b ready vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+
+* LATE DETECTOR
+xreplica late_gate late_gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.4 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; its length sets where the landing settles
+xsink_replica late_gate vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; about 1 uA, settles late_gate within a few cycles of start
+xcap_late late_gate vdda sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; about 0.25 pF against the kick from sw_sense
+xswitch_armed late_b armed_b sw_sense sw_sense sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=17 ps=17 ; wide, late_b must follow sw_sense within tens of ps
+xlate late_d late_gate late_b vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.5 as=1.5 pd=6 ps=6 ; conducts as sw_sense reaches vdda
+* The window switch passes late_c only up to vdda less a threshold, so the
+* late path is dead near vdda 1.8 V.
+xswitch_gate late_c gate_off late_d vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5 ; open once MP's gate is on
+xclear_armed late_b armed_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; empties late_b between windows
+xclear late_d gate_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; empties late_d while MP is on, so its charge never reaches the mirror
+xmirror_in late_c late_c vfloor vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; small, little charge to reach its threshold
+xmirror_out hold late_c vfloor vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 ad=14.4 as=14.4 pd=49 ps=49 ; 1:114, late charge moves the trip earlier
+
+* HOLD
+xbleed hold vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; about 0.4 uA, about 30 mV a cycle on hold
+xreset hold ready_b vfloor vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; early end while ready is low
+xcap_hold hold vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; about 1 pF
 .ends comparator_p_on
 
 
@@ -69,7 +112,7 @@ Cwire_early early_b vss 2f
 xon_b_p on_b on vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the NOR and park gates
 xon_b_n on_b on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the NOR and park gates
 
-* REFERENCE AND REPLICA
+* REFERENCE AND 1.4ICA
 xsource_ref a vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=6 ps=6 ; 5 uA unit
 xref a a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; 1/4 of the sense device
 xcap_a a vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; about 0.8 pF against the kick from sw
@@ -143,7 +186,7 @@ xon_b_p on_b on vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58
 xon_b_n on_b on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the cascode and NOR gates
 xdecouple vss vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 0.6 pF on vbn
 
-* REFERENCE AND REPLICA
+* REFERENCE AND 1.4ICA
 xsink_ref a vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 5 uA unit
 xref a a vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1/4 of the sense device
 xcap_a a vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; about 0.8 pF to vdda against the kick from sw

@@ -91,7 +91,7 @@ Cwire_trip trip vss 2f
 * LEVEL LINE
 xfollow vdda hold level vss sky130_fd_pr__nfet_05v0_nvt w=40 l=1 ad=12 as=12 pd=41 ps=41 ; matches the sense device
 xfollow_floor vdda vfloor level vss sky130_fd_pr__nfet_05v0_nvt w=40 l=1 ad=12 as=12 pd=41 ps=41 ; holds the trip above vfloor at the early end
-xsink_level level vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=6 ps=6 ; 5 uA, the sense current when tripped
+xsink_level level vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=3 as=3 pd=11 ps=11 ; 10 uA, twice the 5 uA source, so the sense device wins at any vdda
 xcap_level level vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; about 1.8 pF against the kick from sw_sense
 
 * FLOOR

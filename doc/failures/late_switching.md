@@ -255,3 +255,11 @@ buffer charging the driver's input (3.6 uA) and the late line (1.25 uA). At 1.8 
 its early end and MN lands on its body junction, as allowed below 2.7 V. The project's switching
 bench (tt, 1.5 V) gave landing_n -0.11 ns with one gn rise per cycle, because its five runs end 26
 cycles after the start, about 20 cycles after ready, and the loop had not yet left its early end.
+
+## High-side trip lost below 2.2 V
+
+On the steady bench at tt (output precharged to 2.55 V, fixed EMF 1.91 V), MP never turned on once
+ready rose at cycle 4, so MN was never armed again and the output fell to the passive level. The
+sense device of comparator_p_on could sink only the 5 uA of its level line's sink against the 5 uA
+source on its drain, and at vdda near 2 V the source won. The sink is now 10 uA. The same scratch
+run then switched once per cycle from cycle 16 on, with the output near 2.82 V.

@@ -160,3 +160,72 @@ A third reading followed the first cut's runaway in the coil bench and gave the 
 
 Not taken: measuring the input by its fundamental amplitude. A square input caps VCR at pi/2, so
 the input peak is read as the peak of the terminal voltage.
+
+A fourth reading followed the second cut, whose open-loop turn-on landed later as the output fell,
+and a fifth followed its waveforms. Each row changed the plan: every turn-on is now held by a
+landing loop, and the turn-off edge is slowed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - tt, 1.5 V peak, 2.55 V out: a late window closed by the turn-on command closes one driver
+       delay (0.7 to 0.9 ns) before the gate, so a landing up to that late is never seen and the
+       loop drifts to its late end
+     - high
+     - the window of each late detector is closed by the switch's own gate (a skewed inverter
+       that trips near the switch's threshold), and the late current is integrated on the hold
+       capacitor, so no fast decision is needed
+     - switching bench prints landing_n_ns, landing_p_ns, late_share and hold voltages
+       (LANDING_RUN)
+   * - L2
+     - a bleed of 3 ps a cycle needs 370 to 500 cycles to travel from the early end, longer than
+       any run
+     - high
+     - the bleed moves the hold about 25 to 30 mV a cycle on about 1 pF (about 25 ps of landing),
+       so the loops settle within about 20 to 30 cycles of ready
+     - scratch runs of the switching bench with a fixed EMF (settled by cycle 26 for MN and 29 for
+       MP, doc/failures/late_switching.md); coldstart_1v8 (CI)
+   * - L3
+     - 1.5 V peak, 5 kohm: the peak drop across a 10 ohm switch is under a fixed turn-off offset,
+       so the switch turns off at its minimum on-time; at 500 ohm it turns off late
+     - high
+     - not fixed yet: the turn-off offset is still a fixed current ratio
+     - switching bench at 500 ohm and 5 kohm (`make switching-range`, LOAD_RUN); open in
+       signoff/pending
+   * - L4
+     - a loop that only delays from the other switch's turn-off never starts; an early end beyond
+       the other rail turns a switch on while the other conducts
+     - high
+     - the loops set the turn-on trip level, so a plain trip at the rail always remains; the early
+       end keeps the low-side trip at least about 0.45 V under vdda and the high-side trip at least
+       about 0.3 V above vss (vfloor), and the drivers still wait for the other switch's gate to
+       be off
+     - switching bench with the output held at 1.8 V (HELD_RUN); coldstart_1v8 at every corner (CI)
+   * - L5
+     - steady and cold-start budgets of 4 and 12 minutes are half the measured cost, and 19 steady
+       runs and 3 cold starts need over 170 CPU-minutes against 150
+     - medium
+     - budgets counted in cycles: steady at most 120 cycles with its search, cold start at most 40
+       cycles of search and 300 from 0 V
+     - `.ci/run` on a clean clone, its time in the README (CI_RUN)
+   * - W1
+     - tt, 1.5 V peak: MP's gate swing alone lifts sw 0.27 V above vout and MN's pulls it 0.12 V
+       below pgnd, whatever the landing
+     - high
+     - the last stage of each taper is weak on the turn-off side, so the reverse current that
+       builds while the gate swings carries the charge away
+     - switching bench prints sw_off_n_v and sw_off_p_v (KICK_RUN); doc/failures/turn_off_kick.md
+   * - W2
+     - ss_cold, 1.5 V peak: in one MP conduction of three the detector ends the conduction about 5
+       ns after turn-on and the junction carries the rest of the half cycle
+     - high
+     - cond is taken only after it has held about 1.5 ns (crossed latch), and the loops remove
+       the early landings behind the reverse spikes
+     - switching bench prints strong_off_n and strong_off_p; at ss_cold not yet run

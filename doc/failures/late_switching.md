@@ -263,3 +263,32 @@ ready rose at cycle 4, so MN was never armed again and the output fell to the pa
 sense device of comparator_p_on could sink only the 5 uA of its level line's sink against the 5 uA
 source on its drain, and at vdda near 2 V the source won. The sink is now 10 uA. The same scratch
 run then switched once per cycle from cycle 16 on, with the output near 2.82 V.
+
+## Quiescent current over the limit with both loops
+
+With both loops in, the steady bench at tt and 1.5 V peak drew 268 uA into vdda and sw_sense
+(CI-style run of the steady bench, schematic), against 200 uA. A scratch run with a 0 V probe in
+each block's supply pin (steady_fixed deck, EMF 1.91 V, output near 2.83 V, tt) split it as
+follows.
+
+| Block | Current |
+|---|---|
+| comparator_n_off | 138 uA |
+| comparator_p_off | 45 uA |
+| easvdr_bias | 30 uA |
+| comparator_n_on | 22 uA |
+| comparator_p_on | 20 uA |
+| comparator_bias | 10 uA |
+| sw_sense, both high-side detectors | 15 uA |
+
+Most of comparator_n_off's current is the sense current during MN's conduction, which the fold
+mirror draws twice from vdda. Two attempts to halve it were run on the same scratch deck and not
+kept:
+
+- The sense device at half width with half the sinks (ratios kept): 90 uA, but the turn-offs
+  went early and late by turns, with two gate rises in some cycles and sw 0.8 V past the rails.
+- The fold mirror at half width with half the sinks: 120 uA, with the same two-pulse pattern
+  every third cycle.
+
+The low-side turn-off detector only holds its timing at its present currents, so the row stays
+open until it is rebuilt.

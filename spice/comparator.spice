@@ -23,7 +23,8 @@ xbleed hold vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.6 as=0.6 pd=3 
 xreset hold ready vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; parks hold at vdda, the early end, within a cycle
 
 * SENSE
-xsource_early early vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=6 as=6 pd=21 ps=21 ; 5 uA
+xsource_early early vbp early_supply vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=6 as=6 pd=21 ps=21 ; 5 uA
+xsupply_early early_supply enable_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; off while MN conducts, saves about 2.5 uA
 xsense early hold sw vss sky130_fd_pr__nfet_05v0_nvt w=40 l=1 ad=12 as=12 pd=41 ps=41 ; native and wide, early falls within 0.15 ns of the trip
 xkeep_early early vss vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; long, holds early high with no bias
 
@@ -36,12 +37,17 @@ xrestore_armed restore armed vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad
 xrestore early high_b restore vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; restores early within about 1 ns of sw rising
 
 * TRIP
+* The trip stage is switched off and trip is cleared once MN's gate is on,
+* because trip otherwise fell over 15 ns while trip_gate recovered and both
+* inverters behind it drew a crowbar current along that ramp.
 xdiode_ref ref ref vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9 ; half of xtrip_p
 xsink_ref ref vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; 0.5 uA
 xcap_ref vss ref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=15 ad=6 as=6 pd=21 ps=21 ; about 0.9 pF, takes the coupled charge back each cycle
 xbias_res ref trip_gate vss sky130_fd_pr__res_high_po_0p35 l=40 ; about 43 kohm, about 5 ns with the coupling
 xcouple early trip_gate sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; about 100 fF, passes about 3/4 of early's fall
-xtrip_p trip trip_gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=17 ps=17 ; twice the reference, 1 uA at rest
+xtrip_p trip trip_gate trip_supply vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=17 ps=17 ; twice the reference, 1 uA at rest
+xsupply_trip trip_supply enable_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=17 ps=17 ; as wide as xtrip_p, little drop on the trip edge
+xclear_trip trip enable_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; drops trip within a few ns of MN's gate
 xtrip_n trip vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=0.5 ad=0.38 as=0.38 pd=2.1 ps=2.1 ; 2.5 uA, short for a small drain
 xkeep_trip trip vdda vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; long, holds trip low with no bias
 

@@ -4,14 +4,20 @@ easvdr steady state at the asked input peak
 
 .param rload = 1k
 .param fsw = 13.56e6
-.param vout_start = {1.7*vdd}
+.param vout_start = {1.78*vdd}
+.param ctune_start = {-0.8*vdd}
 .csparam vasked = {vdd}
 .csparam fsw = {fsw}
 .csparam rload_ohm = {rload}
 
-vamp amp 0 dc {1.27324*vdd}
+vamp amp 0 dc {1.18*vdd}
 .include coil.inc
 .include reservoir.inc
+
+* START NEAR THE STEADY STATE
+* The tuning capacitor starts charged, so the tank does not ring up from rest against a
+* loaded output. It is set through .ic because coil.inc is shared with the other benches.
+.ic v(coil_c)={ctune_start}
 xdut sw sw_sense vout pgnd vdda vdrv vss easvdr
 
 .save v(acp) i(vacp) v(sw) v(out) i(vvout) i(vpgnd) i(vvdda) i(vsense)
@@ -21,45 +27,69 @@ xdut sw sw_sense vout pgnd vdda vdrv vss easvdr
 set num_threads=1
 option method=gear
 let period = 1/fsw
-let first_cycles = 40
-let more_cycles = 30
+let first_cycles = 24
+let more_cycles = 12
+let block = 3
+let settle_cycles = 8
 let window = 10
 let max_runs = 6
 
-* EMF SEARCH
-* Each run continues from the last one's end state: the transient is paused,
-* the EMF corrected in proportion to the input peak, and resumed. The first
-* guess is the fundamental of a square wave of the asked peak, and each step
-* is held within 10% so that the output never drops below the level at which
-* the control works.
+* EMF SEARCH ON THE SETTLED INPUT PEAK
+* Each run continues from the last one's end state. The output still moves after an
+* EMF step, with a time constant of a few cycles, so its settled value is extrapolated
+* from the means of the last three blocks of a run (Aitken), and the input peak of the
+* last block is scaled by it. The first step is in proportion to the peak's error,
+* later steps are a secant, and every step is held within 10%.
 let runs = 0
-let emf = 1.27324*vasked
+let emf = 1.18*vasked
+let emf_prev = 0
+let settled_prev = 0
 let error = 1
 let t_end = first_cycles*period
 stop when time > $&t_end
-tran 20p 2000u 0 100p uic
+tran 20p 2000u 0 250p uic
 while runs < max_runs
   let runs = runs + 1
-  let t_from = t_end - window*period
-  meas tran acp_high max v(acp) from=$&t_from to=$&t_end
-  meas tran acp_low min v(acp) from=$&t_from to=$&t_end
-  let vin = (acp_high - acp_low)/2
-  let error = vin/vasked - 1
-  echo run $&runs emf $&emf vin $&vin
-  if abs(error) < 0.01
-    if runs > 1
-      break
+
+  * block means
+  let t_a = t_end - 3*block*period
+  let t_b = t_end - 2*block*period
+  let t_c = t_end - block*period
+  meas tran block_a avg v(out) from=$&t_a to=$&t_b
+  meas tran block_b avg v(out) from=$&t_b to=$&t_c
+  meas tran block_c avg v(out) from=$&t_c to=$&t_end
+  meas tran acp_high max v(acp) from=$&t_c to=$&t_end
+  meas tran acp_low min v(acp) from=$&t_c to=$&t_end
+  let rise_b = block_b - block_a
+  let rise_c = block_c - block_b
+  let vout_settled = block_c
+  if rise_b*rise_c > 0
+    if abs(rise_c) < 0.8*abs(rise_b)
+      let vout_settled = block_c - rise_c*rise_c/(rise_c - rise_b)
     end
   end
+  let settled = (acp_high - acp_low)/2*vout_settled/block_c
+  let error = settled/vasked - 1
+  echo search run $&runs emf $&emf settled $&settled last $&block_c
+  if abs(error) < 0.004
+    break
+  end
+
+  * next EMF
   if runs < max_runs
-    let ratio = vasked/vin
-    if ratio > 1.1
-      let ratio = 1.1
+    let step = emf*(vasked/settled - 1)
+    if runs > 1
+      let slope = (settled - settled_prev)/(emf - emf_prev)
+      if slope > 0
+        let step = (vasked - settled)/slope
+      end
     end
-    if ratio < 0.9
-      let ratio = 0.9
+    if abs(step) > 0.1*emf
+      let step = 0.1*emf*step/abs(step)
     end
-    let emf = emf*ratio
+    let emf_prev = emf
+    let settled_prev = settled
+    let emf = emf + step
     alter vamp dc = $&emf
     delete all
     let t_end = t_end + more_cycles*period
@@ -68,8 +98,21 @@ while runs < max_runs
   end
 end
 
+* SETTLING AND MEASURED WINDOW
+let search_end = t_end
+let t_end = t_end + (settle_cycles + window)*period
+delete all
+stop when time > $&t_end
+resume
+let t_from = t_end - window*period
+meas tran acp_high max v(acp) from=$&t_from to=$&t_end
+meas tran acp_low min v(acp) from=$&t_from to=$&t_end
+let vin = (acp_high - acp_low)/2
+let window_error = vin/vasked - 1
+echo window vin $&vin cycles $&t_end
+
 * SEARCH RECORD
-set record = ( $&runs $&emf $&vin $&error $&period $&rload_ohm $&vasked )
+set record = ( $&runs $&emf $&vin $&window_error $&period $&rload_ohm $&vasked $&search_end )
 set src = $curplot
 setplot new
 let run_count = $record[1]
@@ -79,9 +122,10 @@ let search_error = $record[4]
 let cycle_period = $record[5]
 let load_resistance = $record[6]
 let asked_peak = $record[7]
+let search_cycles = $record[8]/cycle_period
 set wr_singlescale
 set wr_vecnames
-wrdata search.txt run_count emf_last vin_last search_error cycle_period load_resistance asked_peak
+wrdata search.txt run_count emf_last vin_last search_error cycle_period load_resistance asked_peak search_cycles
 
 * LAST WINDOW
 setplot $src

@@ -8,6 +8,7 @@ import numpy as np
 
 WINDOW_CYCLES = 10
 MAX_DRIFT_PCT = 2.0
+SEARCH_TOLERANCE = 0.01
 COLDSTART_CYCLES = 300
 COLDSTART_VCR = 1.5
 MIN_POINTS_PER_CYCLE = 40
@@ -181,8 +182,9 @@ def reverse_split(time, current):
 
 def steady(folder):
     record = read_record(os.path.join(folder, "search.txt"),
-                         ["run_count", "vin_last", "search_error", "cycle_period", "load_resistance"])
-    if abs(record["search_error"]) >= 0.01:
+                         ["run_count", "vin_last", "search_error", "cycle_period", "load_resistance",
+                          "search_cycles"])
+    if abs(record["search_error"]) >= SEARCH_TOLERANCE:
         raise MeasureError(f"EMF search ended {100 * record['search_error']:+.2f}% off the asked "
                            f"input peak after {record['run_count']:.0f} runs")
     columns = ["v_acp", "i_acp", "v_sw", "v_out", "i_vout", "i_pgnd", "i_vdda", "i_sense", "v_gn", "v_gp"]
@@ -233,6 +235,8 @@ def steady(folder):
         "reverse_p_pct": 100 * shares["p"][0],
         "reverse_turn_on_pct": 100 * shares[worse][1],
         "reverse_end_pct": 100 * shares[worse][2],
+        "search_runs": round(record["run_count"]),
+        "search_cycles": round(record["search_cycles"]),
     }
     return figures
 
@@ -245,8 +249,9 @@ def cycles_to_hold(cycle_means, threshold):
 
 def coldstart(folder):
     record = read_record(os.path.join(folder, "search.txt"),
-                         ["run_count", "vin_last", "search_error", "cycle_period", "asked_peak"])
-    if abs(record["search_error"]) >= 0.01:
+                         ["run_count", "vin_last", "search_error", "cycle_period", "asked_peak",
+                          "search_cycles"])
+    if abs(record["search_error"]) >= SEARCH_TOLERANCE:
         raise MeasureError(f"EMF search ended {100 * record['search_error']:+.2f}% off the asked input peak")
     table = read_table(os.path.join(folder, "coldstart.txt"), ["v_out"])
     period = record["cycle_period"]
@@ -263,6 +268,8 @@ def coldstart(folder):
         "cycles": cycles_to_hold(cycle_means, COLDSTART_VCR * record["asked_peak"]),
         "vout_max": float(table["v_out"].max()),
         "vout_end": cycle_means[-1],
+        "search_runs": round(record["run_count"]),
+        "search_cycles": round(record["search_cycles"]),
     }
 
 

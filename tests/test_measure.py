@@ -93,3 +93,23 @@ def test_search_that_missed_fails(tmp_path):
     (tmp_path / "steady.txt").write_text(open(os.path.join(case("divider"), "steady.txt")).read())
     with pytest.raises(measure.MeasureError, match="EMF search"):
         measure.steady(str(tmp_path))
+
+
+@pytest.mark.parametrize("name", ["steady_search_under", "steady_search_over"])
+def test_steady_search_off_target_fails(name):
+    with pytest.raises(measure.MeasureError, match="off the asked input peak after 6 runs"):
+        measure.steady(case(name))
+
+
+def test_coldstart_search_off_target_fails():
+    with pytest.raises(measure.MeasureError, match="-1.50% off the asked input peak"):
+        measure.coldstart(case("coldstart_search_off"))
+
+
+def test_search_record_is_printed():
+    figures = measure.steady(case("divider"))
+    assert figures["search_runs"] == 2
+    assert figures["search_cycles"] == 62
+    figures = measure.coldstart(case("coldstart_crest"))
+    assert figures["search_runs"] == 3
+    assert figures["search_cycles"] == 33

@@ -23,10 +23,11 @@ def write(folder, name, scale, columns, cut=None, scale_name="t", digits=6):
         handle.write(text)
 
 
-def search_record(folder, error=0.004, rload=1000.0, asked=1.5):
+def search_record(folder, error=0.004, rload=1000.0, asked=1.5, runs=2.0, cycles=62.0):
     record = {"emf_last": [1.7], "vin_last": [asked * (1 + error)], "search_error": [error],
-              "cycle_period": [PERIOD], "load_resistance": [rload], "asked_peak": [asked]}
-    write(folder, "search.txt", [2.0], record, scale_name="run_count")
+              "cycle_period": [PERIOD], "load_resistance": [rload], "asked_peak": [asked],
+              "search_cycles": [cycles]}
+    write(folder, "search.txt", [runs], record, scale_name="run_count")
 
 
 def half_sine_pulses(time, peak, phase):
@@ -100,6 +101,12 @@ def main():
     search_record("reverse_p_worse")
     write("reverse_p_worse", "steady.txt", time, worse_p)
 
+    # the divider after a search that ended 1.2 % under and 1.1 % over the asked peak
+    search_record("steady_search_under", error=-0.012, rload=750.0, runs=6.0, cycles=84.0)
+    write("steady_search_under", "steady.txt", time, columns)
+    search_record("steady_search_over", error=0.011, rload=750.0, runs=6.0, cycles=84.0)
+    write("steady_search_over", "steady.txt", time, columns)
+
     # quiescent current: 100 uA into vdda, pulses averaging 30 uA into sw_sense
     time, columns = steady_base()
     phase = np.mod(time / PERIOD, 1.0)
@@ -121,9 +128,11 @@ def main():
     crest = 0.25 * np.exp(-0.5 * ((cycle - 197) / 4) ** 2)
     late = np.where(cycle > 230, 0.4 * (1 - np.exp(-(cycle - 230) / 5)), 0.0)
     write("coldstart_crest", "coldstart.txt", cold_time, {"v_out": level + crest + late})
-    record = {"emf_last": [2.0], "vin_last": [1.8], "search_error": [0.002],
-              "cycle_period": [PERIOD], "asked_peak": [1.8]}
-    write("coldstart_crest", "search.txt", [2.0], record, scale_name="run_count")
+    for name, error in (("coldstart_crest", 0.002), ("coldstart_search_off", -0.015)):
+        record = {"emf_last": [2.0], "vin_last": [1.8 * (1 + error)], "search_error": [error],
+                  "cycle_period": [PERIOD], "asked_peak": [1.8], "search_cycles": [33.0]}
+        write(name, "search.txt", [3.0], record, scale_name="run_count")
+    write("coldstart_search_off", "coldstart.txt", cold_time, {"v_out": level + crest + late})
 
 
 if __name__ == "__main__":

@@ -129,10 +129,24 @@ beside the IP, so the drawn core can still be compared with its schematic.
 | comparator_ramp | `benches/comparator_ramp.sp` | toff_n_ns, toff_p_ns |
 | clamp_iv | `benches/clamp_iv.sp` | leak_4v0_ua, hold_5v0_ma, trip_1ma_v |
 
-The steady, coldstart and passive benches find the EMF by proportional correction over short runs,
-each continuing from the last one's end state, starting at 4/pi of the asked peak and moving at most
-10% a run, until the input peak is within 1% of the asked one, and fail after six runs. The
-switching bench holds the output at vheld (by default 1.7 times the asked peak) behind the
+The steady and coldstart benches start near the steady state, with the output at 1.78 times
+the asked peak, the flying capacitor at half of that and the tuning capacitor at -0.8 times the
+asked peak, so the tank does not ring up from rest against a loaded output. The EMF starts at
+1.18 times the asked peak (4/pi on the passive bench, which starts at the asked peak). Each run
+continues from the last one's end state. The output still moves after an EMF step, so its settled
+value is extrapolated from the means of the run's last three blocks of three cycles, and the input
+peak of the last block is scaled by it. The first step is in proportion to the peak's error and
+later ones are a secant, each held within 10%. The search stops within 0.4%.
+
+| Bench | First run | Later runs | Runs at most | After the search | Cycles at most |
+|---|---|---|---|---|---|
+| steady, passive | 24 | 12 | 6 | 8 settling, 10 measured | 102 |
+| coldstart | 22 | 9 | 3 | 300 from 0 V | 40 + 300 |
+
+The steady and passive runs fail if the input peak over the measured window is 1% or more off the
+asked one. The cold start has no window, so its search error is the last run's extrapolated one.
+
+The switching bench holds the output at vheld (by default 1.7 times the asked peak) behind the
 reservoir's ESR and corrects the EMF on the output current instead, with vheld/rload as the target.
 Both parameters can be set with `--at`. The coil envelope takes about ten cycles to settle after an
 EMF step, so each run's settled current is extrapolated from the means of its last three blocks of
@@ -153,7 +167,7 @@ The switching figures are taken over the measured window. Each MN figure (n) bel
 | late_share_n, late_n_ns | share of cycles, and time per cycle, with sw more than 50 mV past the rail while the gate is still off (gn below 0.8 V, gp above vout - 1.0 V) |
 | hold_n_v | mean voltage of the landing loop's hold capacitor (xon_n.hold, xon_p.hold) |
 | strong_off_n | turn-offs with the forward current (i_pgnd, i_vout) above a quarter of its peak |
-| search_runs, search_cycles | runs and cycles of the EMF search before the window |
+| search_runs, search_cycles | runs and cycles of the EMF search before the window (also printed by steady and coldstart) |
 
 `easvdr/measure.py` computes the figures from what the decks write and fails on a missing,
 garbled, truncated or short waveform. Its tests are in `tests/`, with inputs in `tests/cases/`.

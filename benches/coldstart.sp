@@ -37,8 +37,6 @@ let max_runs = 3
 * error is the extrapolated one of the last run.
 let runs = 0
 let emf = 1.18*vasked
-let emf_prev = 0
-let settled_prev = 0
 let error = 1
 let t_end = first_cycles*period
 stop when time > $&t_end
@@ -53,8 +51,20 @@ while runs < max_runs
   meas tran block_a avg v(out) from=$&t_a to=$&t_b
   meas tran block_b avg v(out) from=$&t_b to=$&t_c
   meas tran block_c avg v(out) from=$&t_c to=$&t_end
-  meas tran acp_high max v(acp) from=$&t_c to=$&t_end
-  meas tran acp_low min v(acp) from=$&t_c to=$&t_end
+
+  * median of the last block's cycle peaks
+  let peaks = vector(block)
+  let cycle = 0
+  while cycle < block
+    let t_from = t_c + cycle*period
+    let t_to = t_from + period
+    meas tran cycle_high max v(acp) from=$&t_from to=$&t_to
+    meas tran cycle_low min v(acp) from=$&t_from to=$&t_to
+    let peaks[cycle] = (cycle_high - cycle_low)/2
+    let cycle = cycle + 1
+  end
+  let vin_block = 3*mean(peaks) - vecmax(peaks) - vecmin(peaks)
+
   let rise_b = block_b - block_a
   let rise_c = block_c - block_b
   let vout_settled = block_c
@@ -63,7 +73,7 @@ while runs < max_runs
       let vout_settled = block_c - rise_c*rise_c/(rise_c - rise_b)
     end
   end
-  let settled = (acp_high - acp_low)/2*vout_settled/block_c
+  let settled = vin_block*vout_settled/block_c
   let error = settled/vasked - 1
   echo search run $&runs emf $&emf settled $&settled last $&block_c
   if abs(error) < 0.004
@@ -73,17 +83,9 @@ while runs < max_runs
   * next EMF
   if runs < max_runs
     let step = emf*(vasked/settled - 1)
-    if runs > 1
-      let slope = (settled - settled_prev)/(emf - emf_prev)
-      if slope > 0
-        let step = (vasked - settled)/slope
-      end
-    end
     if abs(step) > 0.1*emf
       let step = 0.1*emf*step/abs(step)
     end
-    let emf_prev = emf
-    let settled_prev = settled
     let emf = emf + step
     alter vamp dc = $&emf
     delete all

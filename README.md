@@ -135,8 +135,9 @@ asked peak, so the tank does not ring up from rest against a loaded output. The 
 1.18 times the asked peak (4/pi on the passive bench, which starts at the asked peak). Each run
 continues from the last one's end state. The output still moves after an EMF step, so its settled
 value is extrapolated from the means of the run's last three blocks of three cycles, and the input
-peak of the last block is scaled by it. The first step is in proportion to the peak's error and
-later ones are a secant, each held within 10%. The search stops within 0.4%.
+peak of the last block (the median of its three cycle peaks) is scaled by it. The input peak follows
+the EMF in proportion, so every step is proportional to the peak's error, held within 10%. The
+search stops within 0.4%.
 
 | Bench | First run | Later runs | Runs at most | After the search | Cycles at most |
 |---|---|---|---|---|---|

@@ -86,6 +86,8 @@ Cwire_trip trip vss 2f
 * level line follows hold (or vfloor, whichever is higher) through a matched
 * native follower, so the trip sits near max(hold, vfloor) above vss. A late
 * landing pulls hold down (earlier) and a steady bleed raises it each cycle.
+* The mirror can take hold below vfloor while the landing stays late (vdda
+* below about 2.7 V), so hold then needs a few more cycles to climb back.
 .subckt comparator_p_on sw_sense vdda vss vbp vbn ready armed gate request
 
 * LEVEL LINE
@@ -97,7 +99,7 @@ xcap_level level vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; about 1.8 pF against
 * FLOOR
 xsource_floor vfloor vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=5 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; about 1 uA
 xdiode_floor vfloor vfloor vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; narrow and long, about 0.3 V at tt, the early end
-xcap_floor vfloor vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; about 0.8 pF, takes the late pulses
+xcap_floor vfloor vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; about 0.8 pF, steadies the early end
 
 * sense
 xsource_early early_top vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=6 as=6 pd=21 ps=21 ; 5 uA, also limits the sense current
@@ -116,25 +118,28 @@ Cwire_early early_b vss 2f
 xgate_on_p gate_on gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9 ; strong side, trips near vdda - 1.0 V
 xgate_on_n gate_on gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; weak side
 xgate_off_p gate_off gate_on vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
-xgate_off_n gate_off gate_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; strong side, closes the window
+xgate_off_n gate_off gate_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; strong side, gate_late follows gate_on quickly
+xgate_late_p gate_late gate_off vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; strong side, closes the window
+xgate_late_n gate_late gate_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6
 xarmed_b_p armed_b armed vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 xarmed_b_n armed_b armed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 xready_b_p ready_b ready vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 xready_b_n ready_b ready vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 
 * LATE DETECTOR
-xreplica late_gate late_gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.4 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; its length sets where the landing settles
+xreplica late_gate late_gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; its length sets where the landing settles
 xsink_replica late_gate vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; about 1 uA, settles late_gate within a few cycles of start
 xcap_late late_gate vdda sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; about 0.25 pF against the kick from sw_sense
 xswitch_armed late_b armed_b sw_sense sw_sense sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=17 ps=17 ; wide, late_b must follow sw_sense within tens of ps
 xlate late_d late_gate late_b vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.5 as=1.5 pd=6 ps=6 ; conducts as sw_sense reaches vdda
-* The window switch passes late_c only up to vdda less a threshold, so the
-* late path is dead near vdda 1.8 V.
-xswitch_gate late_c gate_off late_d vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5 ; open once MP's gate is on
+* The window switch is a PMOS because late_c sits about 1 V above vss, which an
+* NMOS with its gate at vdda cannot pass near vdda 1.8 V.
+xswitch_gate late_c gate_late late_d vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5 ; off once MP's gate is on
 xclear_armed late_b armed_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; empties late_b between windows
 xclear late_d gate_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; empties late_d while MP is on, so its charge never reaches the mirror
-xmirror_in late_c late_c vfloor vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; small, little charge to reach its threshold
-xmirror_out hold late_c vfloor vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 ad=14.4 as=14.4 pd=49 ps=49 ; 1:114, late charge moves the trip earlier
+xclear_ready late_c ready_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; mutes the mirror until ready, so the passive cycles cannot pull vfloor down through xreset
+xmirror_in late_c late_c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; small, little charge to reach its threshold
+xmirror_out hold late_c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 ad=14.4 as=14.4 pd=49 ps=49 ; 1:114, late charge moves the trip earlier
 
 * HOLD
 xbleed hold vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; about 0.4 uA, about 30 mV a cycle on hold

@@ -93,7 +93,7 @@ Cwire_trip trip vss 2f
 * LEVEL LINE
 xfollow vdda hold level vss sky130_fd_pr__nfet_05v0_nvt w=40 l=1 ad=12 as=12 pd=41 ps=41 ; matches the sense device
 xfollow_floor vdda vfloor level vss sky130_fd_pr__nfet_05v0_nvt w=40 l=1 ad=12 as=12 pd=41 ps=41 ; holds the trip above vfloor at the early end
-xsink_level level vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=3 as=3 pd=11 ps=11 ; 10 uA, twice the 5 uA source, so the sense device wins at any vdda
+xsink_level level vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=6 ps=6 ; 5 uA, twice the sense source, so the sense device wins at any vdda
 xcap_level level vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; about 1.8 pF against the kick from sw_sense
 
 * FLOOR
@@ -102,7 +102,7 @@ xdiode_floor vfloor vfloor vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.3 as
 xcap_floor vfloor vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; about 0.8 pF, steadies the early end
 
 * sense
-xsource_early early_top vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=6 as=6 pd=21 ps=21 ; 5 uA, also limits the sense current
+xsource_early early_top vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=3 as=3 pd=11 ps=11 ; 2.5 uA, also limits the sense current
 xkeep_early early_top vss vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; long, holds early_b high with no bias
 xcut early_b gate_on early_top vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5 ; opens while MP is on
 xrestore restore_mid sw_sense vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; restores early_b within 1 to 2 ns of sw_sense falling

@@ -263,3 +263,37 @@ ready rose at cycle 4, so MN was never armed again and the output fell to the pa
 sense device of comparator_p_on could sink only the 5 uA of its level line's sink against the 5 uA
 source on its drain, and at vdda near 2 V the source won. The sink is now 10 uA. The same scratch
 run then switched once per cycle from cycle 16 on, with the output near 2.82 V.
+
+## High-side landing loop near vdda 1.8 V
+
+With the output held at 1.8 V, the late path of comparator_p_on passed no charge. Its window switch
+was an NMOS with its gate at vdda, and the mirror input it fed sat a gate-source drop above vfloor,
+so the switch was cut off. Hold drifted late and MP stopped switching after about 30 cycles.
+
+We changed the late path as follows:
+
+- The window switch is a PMOS gated by gate_late, two inverters after gate_on, so the window still
+  closes on MP's own gate but no longer depends on vdda.
+- The mirror sources sit on vss. On vfloor, the late charge lifted the early end to about 0.5 V at
+  1.8 V out. Hold can now fall below vfloor, where the floor follower sets the trip.
+- The mirror input is held at vss while ready is low. Late charge from the passive cycles otherwise
+  pulled vfloor to vss through xreset, and the trip started near 0.1 V when ready rose.
+- The replica is 2 um long (was 1.4 um), which moved the settled landing from about +0.11 ns to
+  about +0.05 ns.
+- The level sink is 5 uA and the sense source 2.5 uA, which keeps the 2:1 ratio of the fix above and
+  brings the block under 15 uA at 2.55 V.
+
+Scratch runs of the switching deck with a fixed EMF, tt, 1.5 V peak, 1 kohm, schematic, from rest
+(ready rises in cycle 6). Landing is the gp crossing of vout - 1 V less the time sw reaches vout.
+
+| Output held at | Figure | Result |
+|---|---|---|
+| 1.8 V (EMF 1.24 V) | MP turn-ons | one per cycle, cycles 8 to 29 (run end) |
+| same | landing, cycles 13 to 29 | +1.11 to +1.18 ns, hold at its early end (4 mV) |
+| same | sw at request, at MP turn-on | 0.88 V, 2.13 V |
+| same | mean current from vdda and sw_sense | 9.8 uA and 2.9 uA |
+| 2.55 V (EMF 1.74 V) | landing, cycles 8 to 39 | -0.12 to -0.22 ns, hold climbing 22 mV a cycle |
+| same | landing, cycles 41 to 54 | +0.02 to +0.07 ns, +0.03 to +0.05 ns over the last six |
+| same | hold, settled | 0.71 to 0.75 V |
+| same | gp rises per cycle | 1 (2 in cycle 6, as ready rises) |
+| same | mean current from vdda and sw_sense | 11.9 uA and 1.4 uA |

@@ -297,3 +297,12 @@ Scratch runs of the switching deck with a fixed EMF, tt, 1.5 V peak, 1 kohm, sch
 | same | hold, settled | 0.71 to 0.75 V |
 | same | gp rises per cycle | 1 (2 in cycle 6, as ready rises) |
 | same | mean current from vdda and sw_sense | 11.9 uA and 1.4 uA |
+
+With the output held at 3.4 V (EMF 2.3 V, 2.0 V peak, 70 cycles) the stage did not switch cleanly,
+and the loop never left its early end. In cycles 6 to 11 MP turned on near the time sw reached vout
+but turned off about 4.5 ns later with the coil current still positive, so sw rose 0.6 to 0.8 V
+above vout on the junction and the late path pulled hold to vss. In cycles 13 to 35 gp never fell,
+request_p stayed high and gn stayed at vdda, and from cycle 57 on most cycles again showed two gp
+rises with on times of 4.5 ns. A 40-cycle run with the previous level sink (10 uA) and sense source
+(5 uA) behaved the same way, so the halved currents are not the cause. The early turn-off and the
+stuck cycles are still open, and the 3.4 V case must be rerun once they are understood.

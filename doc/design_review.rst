@@ -182,8 +182,10 @@ landing loop, and the turn-off edge is slowed.
      - the window of each late detector is closed by the switch's own gate (a skewed inverter
        that trips near the switch's threshold), and the late current is integrated on the hold
        capacitor, so no fast decision is needed
-     - switching bench prints landing_n_ns, landing_p_ns, late_share and hold voltages
-       (LANDING_RUN)
+     - switching bench prints landing_n_ns, landing_p_ns, late_share and hold voltages (run at tt,
+       1.5 V peak: -0.11 ns for MN and -0.15 ns for MP with both loops still travelling from the
+       early end in its 46 cycles; scratch fixed-EMF runs of 55 to 80 cycles settled at +0.05 ns
+       on each side); ss_cold and ff_hot not yet run
    * - L2
      - a bleed of 3 ps a cycle needs 370 to 500 cycles to travel from the early end, longer than
        any run
@@ -197,8 +199,8 @@ landing loop, and the turn-off edge is slowed.
        so the switch turns off at its minimum on-time; at 500 ohm it turns off late
      - high
      - not fixed yet: the turn-off offset is still a fixed current ratio
-     - switching bench at 500 ohm and 5 kohm (`make switching-range`, LOAD_RUN); open in
-       signoff/pending
+     - switching bench at 500 ohm and 5 kohm (`make switching-range`, run at tt: at 5 kohm both
+       switches pulse twice a cycle, at 500 ohm MN lands 0.5 ns late); open in signoff/pending
    * - L4
      - a loop that only delays from the other switch's turn-off never starts; an early end beyond
        the other rail turns a switch on while the other conducts
@@ -207,7 +209,9 @@ landing loop, and the turn-off edge is slowed.
        end keeps the low-side trip at least about 0.45 V under vdda and the high-side trip at least
        about 0.3 V above vss (vfloor), and the drivers still wait for the other switch's gate to
        be off
-     - switching bench with the output held at 1.8 V (HELD_RUN); coldstart_1v8 at every corner (CI)
+     - scratch runs of the switching bench at tt with the output held at 1.8 V (run: one turn-on a
+       cycle on each side, landing +1.3 ns for MN and +1.1 ns for MP, MP never on before sw is
+       0.88 V above pgnd); coldstart_1v8 at every corner (CI, open)
    * - L5
      - steady and cold-start budgets of 4 and 12 minutes are half the measured cost, and 19 steady
        runs and 3 cold starts need over 170 CPU-minutes against 150
@@ -221,7 +225,8 @@ landing loop, and the turn-off edge is slowed.
      - high
      - the last stage of each taper is weak on the turn-off side, so the reverse current that
        builds while the gate swings carries the charge away
-     - switching bench prints sw_off_n_v and sw_off_p_v (KICK_RUN); doc/failures/turn_off_kick.md
+     - switching bench prints sw_off_n_v and sw_off_p_v (run at tt, 1.5 V peak: 0.10 V for MN and
+       0.16 V for MP against 0.1 V, so MP stays open); the failure note on the turn-off kick
    * - W2
      - ss_cold, 1.5 V peak: in one MP conduction of three the detector ends the conduction about 5
        ns after turn-on and the junction carries the rest of the half cycle

@@ -12,8 +12,8 @@ A scratch copy of the switching bench with the output held at 3.4 V and a fixed 
 0.5 ns later and falls again after about 0.9 ns as the current reverses, which is shorter than the
 1.5 ns for which the driver's crossed latch waits. The driver therefore keeps MP on until its 4 ns
 timeout, and MP carries up to 9 mA of reverse current before it turns off. sw then lands on the
-far junction and the next cycles start from the wrong phase. With the high side's 1.8 V fix and
-its halved sense currents the same run gave the same pattern.
+far junction and the next cycles start from the wrong phase. A 40-cycle scratch run of the high
+side's first cut, before its fix for a 1.8 V output, showed the same pattern.
 
 Not tried yet: a timeout that ends a conduction whose cond fell before crossed was set, and a
 crossed latch whose wait shortens at a high output. The rows reverse_2v0, reverse_2v0_mismatch,

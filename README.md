@@ -25,8 +25,8 @@ ready. The early end keeps each trip clear of the other rail (the low-side trip 
 0.45 V under vdda, the high-side trip at least about 0.3 V above vss), and below about 2.5 V of
 output the turn-on may land late on the body junction, as the passive start does.
 
-The main figure is met at the typical corner: the steady bench at tt and 1.5 V peak gives VCR
-1.79 and PCE 79%. The quiescent current, the rows at 2.0 V peak, the cold start and the slow
+The main figure is met at the typical corner: in CI the steady bench at tt and 1.5 V peak gives
+VCR 1.79 and PCE 78.9% (schematic). The quiescent current, the rows at 2.0 V peak, the cold start and the slow
 corner are still open, and `signoff/pending` lists every open row with its reason.
 
 ```
@@ -47,30 +47,30 @@ to `build/signoff/easvdr/report.json`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt, VCR at 1.5 V peak, 1 kohm | at least 1.6 | no value (search 4.6% off) | | |
-| vcr_1v5 | at least 1.6 | no value (search 4.6% off) | no value (search 18.1% off) | 1.50 |
-| pce_1v5 | at least 65% | no value (search 4.6% off) | no value (search 18.1% off) | 70.6% |
-| reverse_2v0 | at most 3% | no value (search 16.3% off) | no value (search 17.9% off) | 4.39% |
-| reverse_2v0_mismatch, 10 samples at tt | at most 3% | no value (search about 17% off, every sample) | | |
-| coldstart_1v8, cycles | at most 200 | no value (search 27.3% off) | no value (search 6.7% off) | over 300 (output 1.59 V at the end) |
-| vout_max_1v8 | at most 5.0 V | no value | no value | 1.62 V |
-| iq_1v5 | at most 200 uA | no value (search 4.6% off) | | |
-| bias_startup | at least 2 uA | 5.81 uA | 3.38 uA | 7.83 uA |
-| passive_1v8, output with the bias held off | at least 1.35 V | 1.87 V | 1.78 V | 1.92 V |
+| function_tt, VCR at 1.5 V peak, 1 kohm | at least 1.6 | 1.79 (met) | | |
+| vcr_1v5 | at least 1.6 | 1.79 | 0.85 (output 1.28 V) | 1.75 |
+| pce_1v5 | at least 65% | 78.9% | 39.3% | 72.4% |
+| reverse_2v0 | at most 3% | no value (search 22.4% off) | no value (search 16.4% off) | no value (search 27.5% off) |
+| reverse_2v0_mismatch, 10 samples at tt | at most 3% | no value (searches 9.0 to 29.4% off) | | |
+| coldstart_1v8, cycles | at most 200 | no value (search 6.3% off) | no value (search 2.9% off) | no value (search 3.0% off) |
+| vout_max_1v8 | at most 5.0 V | no value | no value | no value |
+| iq_1v5 | at most 200 uA | 261 uA | | |
+| bias_startup | at least 2 uA | 5.60 uA | 3.29 uA | 7.36 uA |
+| passive_1v8, output with the bias held off | at least 1.35 V | 1.85 V | 1.78 V | 1.92 V |
 | clamp_leak_4v0, clamp current at 4.0 V | at most 1 uA | 0.387 uA | 0.242 uA | 0.629 uA |
-| vcr_1v2_stretch | at least 1.5 | 0.78 | 0.71 | 0.89 |
+| pce_1v5_stretch | at least 75% | 78.9% | | |
+| vcr_1v2_stretch | at least 1.5 | no value (search 7.5% off) | no value (search 2.8% off) | 0.89 |
 | model_agreement | at most 3 points | not built | | |
 
 These are from the `signoff run signoff/easvdr.toml` inside one run of `.ci/run` on a clean clone
-of the committed circuit (schematic, clamp_leak_4v0 on the start-up block alone). "No value" is a
-run whose EMF search ended more than 1% off the asked input peak after six runs, so the
-measurement failed it. No run stopped on a too small time step. The ff_hot run at 1.5 V peak also
-printed iq_ua 371 uA, 0.24 V of overshoot past vout and 0.51 V below pgnd, and one gate pulse per
-switch and cycle; at 2.0 V peak it gave VCR 1.60 and PCE 72.2%. The last window of the tt run at
-1.5 V peak, read with the search check set aside in a scratch script, shows an output of 2.18 V,
-VCR 1.39, PCE 76.9%, reverse charge 2.0%, iq 221 uA and 0.41 V of overshoot past vout. At 1.2 V
-peak the output stayed under the level at which ready rises, so neither switch was driven and VCR
-stayed under 1.
+of the circuit as committed here (schematic, clamp_leak_4v0 on the start-up block alone). "No
+value" is a run whose EMF search ended 1% or more off the asked input peak, so the measurement
+failed it. The steady run at tt also printed sw 0.16 V past vout and 0.09 V below pgnd, reverse
+charge 0.67% on the MN path and 2.11% on the MP path, and one gate pulse per switch and cycle; at
+ff_hot sw went 0.11 V past vout and 0.19 V below pgnd. At ss_cold and 1.5 V peak, and at 1.2 V peak
+at every corner, the output fell under the level at which the control works and stayed on the
+body junctions. At 2.0 V peak the output runs a limit cycle (failure note on the limit cycle at
+2.0 V peak), so no EMF meets the asked peak.
 
 The switching bench (`make switching`) holds the output and drives sw from the coil. Run alone at
 tt and 1.5 V peak on the committed circuit (`signoff sim signoff/easvdr.toml switching --corner tt
@@ -203,8 +203,9 @@ the output held at 1.8 V, and into 500 ohm and 5 kohm), `make coldstart`, `make 
 
 ## Run times
 
-The run of `.ci/run` behind the results above (clean clone, 8 cores) took 43 min 9 s (target
-30 min), of which the spec check took 42 min 48 s. In that run, on one ngspice thread each, the
-steady bench at tt took 10 min 14 s (target 4 min) and the cold start at tt 22 min 38 s (target
-12 min), both read from the times of their files; both ended with a failed search, and both are
-over their targets.
+The run of `.ci/run` behind the results above (clean clone, 8 cores, empty HOME) took 22 min 17 s
+of wall time and 128 CPU-minutes (target 30 minutes and 150 CPU-minutes), of which the spec check
+took 21 min 50 s. In that run, on one ngspice thread each, the steady bench at tt took 4 min 10 s
+(60 cycles of search, 18 more), a steady run at 2.0 V peak 6 min 45 s (its search ran to the limit
+of 102 cycles) and the cold start at tt 14 min (40 cycles of search and 300 from 0 V), read from
+the times of their files.

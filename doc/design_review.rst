@@ -23,8 +23,8 @@ quoted here come from the schematic at the corner named, in the runs that the RE
      - Anticipated turn-on. The comparator's unbalance is switched by its own switch's state, so
        an off switch is asked on a margin Von before the rail. No capacitance is added on sw.
      - steady prints sw_over_high_v and sw_over_low_v; rows function_tt and vcr_1v5 (run at every
-       corner in CI, not met: ff_hot overshoots 0.24 V past vout and 0.51 V below pgnd, tt and
-       ss_cold give no value as their searches end off the asked peak)
+       corner in CI: function_tt met with VCR 1.79, sw 0.16 V past vout and 0.09 V below pgnd at
+       tt; vcr_1v5 open at ss_cold, where the control falls out at a low output)
    * - F2
      - cold start with no bias current: a common-gate comparator output falls to "on", both
        switches close and short the reservoir
@@ -120,9 +120,8 @@ A third reading followed the first cut's runaway in the coil bench and gave the 
      - high
      - the switching bench keeps the coil and holds only the output, with the EMF corrected on the
        output current
-     - switching bench at tt, 1.5 V peak (run as a scratch run, budgets not met, its search 9.8%
-       off the output current; figures in the README); 1.2 and 2.0 V peak and the other corners
-       not yet run
+     - switching bench at tt, 1.5 V peak (run, search 0.43% off the output current, figures in the
+       README); 1.2 V peak run at tt, 2.0 V peak fails, the other corners not yet run
    * - R2
      - 2.0 V peak: an early turn-on meets the turn-off offset the wrong way, turns off at once and
        leaves the half cycle to the body junction
@@ -141,9 +140,8 @@ A third reading followed the first cut's runaway in the coil bench and gave the 
        a drop above vss, for MP an NMOS on sw_sense against vss; each restores its sense node
        within 1 to 3 ns once sw leaves the rail, so a late request cannot turn a switch on into
        the other's half cycle
-     - switching bench landing at 1.5 V peak, tt (run as a scratch run: +0.24 ns for MN, -0.16 ns
-       for MP); at an output of 2.2 V both land 0.5 to 0.6 ns late (steady, scratch run, open);
-       1.2 and 2.0 V peak not yet run
+     - superseded by the landing loops (rows L1 to L4); switching bench landing at 1.5 V peak, tt
+       (run: -0.11 ns for MN, -0.15 ns for MP)
    * - R4
      - a clamp trip set by one kind of drop moves by more than the 11% window over the corners
      - high

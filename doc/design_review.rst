@@ -121,7 +121,7 @@ A third reading followed the first cut's runaway in the coil bench and gave the 
      - the switching bench keeps the coil and holds only the output, with the EMF corrected on the
        output current
      - switching bench at tt, 1.5 V peak (run, search 0.43% off the output current, figures in the
-       README); 1.2 V peak run at tt, 2.0 V peak fails, the other corners not yet run
+       README); 1.2 and 2.0 V peak and the other corners not yet run on the landing loops
    * - R2
      - 2.0 V peak: an early turn-on meets the turn-off offset the wrong way, turns off at once and
        leaves the half cycle to the body junction

@@ -67,9 +67,9 @@ of the circuit as committed here (schematic, clamp_leak_4v0 on the start-up bloc
 value" is a run whose EMF search ended 1% or more off the asked input peak, so the measurement
 failed it. The steady run at tt also printed sw 0.16 V past vout and 0.09 V below pgnd, reverse
 charge 0.67% on the MN path and 2.11% on the MP path, and one gate pulse per switch and cycle; at
-ff_hot sw went 0.11 V past vout and 0.19 V below pgnd. At ss_cold and 1.5 V peak, and at 1.2 V peak
-at every corner, the output fell under the level at which the control works and stayed on the
-body junctions. At 2.0 V peak the output runs a limit cycle (failure note on the limit cycle at
+ff_hot sw went 0.11 V past vout and 0.19 V below pgnd. At ss_cold and 1.5 V peak MP is never driven
+(failure note on the high-side turn-on at ss_cold), and at 1.2 V peak the ff_hot run showed no
+gate pulse at all with the output at 1.07 V, while the tt and ss_cold searches ended off target. At 2.0 V peak the output runs a limit cycle (failure note on the limit cycle at
 2.0 V peak), so no EMF meets the asked peak.
 
 The switching bench (`make switching`) holds the output and drives sw from the coil. Run alone at

@@ -107,7 +107,7 @@ those still open.
 |---|---|---|
 | Power stage | `spice/power_stage.spice` | MN 300/0.5 um from pgnd to sw, MP 1000/0.5 um from sw to vout |
 | Start-up | `spice/startup.spice` | MND, a native NMOS diode from sw to vout, and the shunt clamp from vdda to vss |
-| Comparators | `spice/comparator.spice` | bias lines, turn-on and turn-off detectors of each switch |
+| Comparators | `spice/comparator.spice` | bias lines, turn-on detectors with their landing loops, turn-off detectors |
 | Drivers | `spice/driver.spice` | arming, command and crossed latches, timeout, interlock and tapered inverters per switch |
 | Bias | `spice/easvdr_bias.spice` | beta multiplier with start-up, ibn, ibp and ready |
 | Core | `spice/easvdr_core.spice` | comparators, drivers, power stage and start-up, the unit to be drawn |

@@ -208,4 +208,5 @@ of wall time and 128 CPU-minutes (target 30 minutes and 150 CPU-minutes), of whi
 took 21 min 50 s. In that run, on one ngspice thread each, the steady bench at tt took 4 min 10 s
 (60 cycles of search, 18 more), a steady run at 2.0 V peak 6 min 45 s (its search ran to the limit
 of 102 cycles) and the cold start at tt 14 min (40 cycles of search and 300 from 0 V), read from
-the times of their files.
+the times of their files. A second run of `.ci/run` on a later commit, which changed only documents
+and the reasons in the pending list, gave the same figures in 22 min 39 s and 128 CPU-minutes.

@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all steady coldstart passive bias_start comparator switching switching-range clamp setup test measure-test signoff pending clean
+.PHONY: all steady coldstart passive bias_start comparator switching switching-range passive-held clamp setup test measure-test signoff pending clean
 
 all: steady
 
@@ -38,6 +38,10 @@ switching-range: $(PYTHON)
 	$(SIGNOFF) sim signoff/easvdr.toml switching --corner tt --at vdd=1.5 --at vheld=1.8
 	$(SIGNOFF) sim signoff/easvdr.toml switching --corner tt --at vdd=1.5 --at rload=500
 	$(SIGNOFF) sim signoff/easvdr.toml switching --corner tt --at vdd=1.5 --at rload=5000
+
+# passive path at the EMF that the switching bench printed, e.g. make passive-held CORNER=ff_hot VHELD=1.8 EMF=1.3
+passive-held: $(PYTHON)
+	$(SIGNOFF) sim signoff/easvdr.toml passive_held --corner $(CORNER) --at vdd=1.5 --at vheld=$(VHELD) --at emf=$(EMF)
 
 clamp: $(PYTHON)
 	$(SIGNOFF) sim signoff/easvdr.toml clamp_iv

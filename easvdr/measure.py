@@ -428,7 +428,24 @@ def switching(folder):
     return figures
 
 
-BENCHES = {"steady": steady, "switching": switching, "coldstart": coldstart, "bias_start": bias_start}
+def passive_held(folder):
+    record = read_record(os.path.join(folder, "record.txt"),
+                         ["emf_last", "cycle_period", "held_output", "load_resistance"])
+    table = read_table(os.path.join(folder, "held.txt"), ["v_acp", "v_out", "i_vout"])
+    window = last_cycles(table, record["cycle_period"], WINDOW_CYCLES)
+    current = mean(window["time"], window["i_vout"])
+    target = record["held_output"] / record["load_resistance"]
+    return {
+        "iout_ma": 1e3 * current,
+        "target_ma": 1e3 * target,
+        "current_ratio": current / target,
+        "vin_peak": (window["v_acp"].max() - window["v_acp"].min()) / 2,
+        "emf": record["emf_last"],
+    }
+
+
+BENCHES = {"steady": steady, "switching": switching, "coldstart": coldstart, "bias_start": bias_start,
+           "passive_held": passive_held}
 
 
 def main(argv):

@@ -113,3 +113,16 @@ def test_search_record_is_printed():
     figures = measure.coldstart(case("coldstart_crest"))
     assert figures["search_runs"] == 3
     assert figures["search_cycles"] == 33
+
+
+def test_passive_held_current():
+    figures = measure.passive_held(case("passive_held"))
+    assert figures["iout_ma"] == pytest.approx(3 / 3.14159265, rel=0.01)
+    assert figures["current_ratio"] == pytest.approx(3 / 3.14159265 / 1.8, rel=0.01)
+    assert figures["vin_peak"] == pytest.approx(1.6, abs=0.01)
+    assert figures["emf"] == 1.9
+
+
+def test_passive_held_short_waveform_is_rejected():
+    with pytest.raises(measure.MeasureError, match="needs 10"):
+        measure.passive_held(case("passive_held_short"))

@@ -134,6 +134,16 @@ def main():
         write(name, "search.txt", [3.0], record, scale_name="run_count")
     write("coldstart_search_off", "coldstart.txt", cold_time, {"v_out": level + crest + late})
 
+    # passive path with the output held at 1.8 V, half-sine pulses of 3 mA, mean 3/pi mA
+    for name, cycles in (("passive_held", 10.5), ("passive_held_short", 5)):
+        held_time = np.arange(int(cycles * POINTS_PER_CYCLE) + 1) * PERIOD / POINTS_PER_CYCLE
+        held = {"v_acp": 1.6 * np.sin(2 * np.pi * held_time / PERIOD),
+                "v_out": np.full_like(held_time, 1.8),
+                "i_vout": half_sine_pulses(held_time, 3e-3, 0.0)}
+        write(name, "held.txt", held_time, held)
+        record = {"cycle_period": [PERIOD], "held_output": [1.8], "load_resistance": [1000.0]}
+        write(name, "record.txt", [1.9], record, scale_name="emf_last")
+
 
 if __name__ == "__main__":
     main()

@@ -7,7 +7,8 @@ five cycles, reverse pulses of 2% and 1% on the two paths in both orders, 100 uA
 pulses averaging 30 uA into sw_sense, and a cold-start output that crosses 2.7 V on a crest near
 cycle 195, falls back and holds from cycle 232. The divider and the cold start are repeated with
 search records that ended off the asked input peak (1.2% under and 1.1% over on the steady bench,
-1.5% under on the cold start).
+1.5% under on the cold start). `passive_held` holds the output at 1.8 V with half-sine pulses
+of 3 mA (mean 3/pi mA), and `passive_held_short` is the same over five cycles.
 
 `make_switching_cases.py` writes the switching bench cases, each 20.5 cycles with the output
 held at 2.55 V and piecewise linear edges on a grid that holds every corner:

@@ -32,6 +32,7 @@ let period = 1/fsw
 let first_cycles = 16
 let more_cycles = 10
 let block = 3
+let settle_cycles = 24
 let window = 20
 let max_runs = 5
 let target = vout_held/rload_ohm
@@ -104,13 +105,16 @@ while runs < max_runs
   end
 end
 
-* MEASURED WINDOW
+* SETTLING AND MEASURED WINDOW
+* The landing loops move about 25 ps a cycle from their early end, so they get
+* more cycles before the window than the search leaves them.
 let search_end = t_end
-let t_end = t_end + window*period
+let t_end = t_end + (settle_cycles + window)*period
 delete all
 stop when time > $&t_end
 resume
-meas tran window_current avg i(vvout) from=$&search_end to=$&t_end
+let t_from = t_end - window*period
+meas tran window_current avg i(vvout) from=$&t_from to=$&t_end
 let window_error = window_current/target - 1
 
 * SEARCH RECORD

@@ -156,73 +156,63 @@ xcap_hold hold vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; about 1 pF
 
 * LOW-SIDE TURN-OFF DETECTOR
 
-* The sense current is folded by a PMOS mirror into the same NMOS
-* transimpedance stage as the high side. The x sinks are mirrored from a
-* replica on the gate line, so a kick of line a by the sw edge moves sense and
-* sinks together and the trip stays put. While offset is low the trip sits a
-* few mV past zero, so cond is valid within a ns of turn-on at a few mA.
+* The sense current is drawn straight from x, the input of a PMOS
+* transimpedance stage, so it flows from vdda once. x sits a PMOS drop below
+* vdda, so at vdda 1.35 V, ss_cold, the sense device keeps about 0.1 V and
+* the offset trip shrinks to about -31 mV.
+* While MN is off a small sink holds y on the forward side, so z stays low
+* and cond follows on at once.
 .subckt comparator_n_off sw vdda vss vbp vbn on offset cond
 
 * ENABLE
-xon_b_p on_b on vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the NOR and park gates
-xon_b_n on_b on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the NOR and park gates
+xon_b_p on_b on vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3
+xon_b_n on_b on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+xoffset_b_p offset_b offset vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+xoffset_b_n offset_b offset offset_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+* The offset sources come in about 4 ns after offset rises. At 1.5 V peak
+* the drop is then only just past the offset trip, and a step there took z to
+* within 0.3 V of turning MN off at 5 mA.
+xlimit offset_tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; about 1 uA, offset_b falls about 0.35 V/ns
 
-* REFERENCE AND 1.4ICA
-xsource_ref a vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=6 ps=6 ; 5 uA unit
-xref a a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; 1/4 of the sense device
-xcap_a a vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; about 0.8 pF against the kick from sw
-xreplica replica_s a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; same as xref, sets the sink unit
-xcascode_replica replica_g vdda replica_s vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9 ; matches the drain of the sense device
-xdiode_replica replica_g replica_g vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=6 ps=6 ; 5 uA unit
-xcopy_replica m replica_g vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=6 ps=6 ; 1:1 into the sink diode
-xmirror m m vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; gate line of the x sinks
+* REFERENCE
+xsource_ref a vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; about 2.4 uA, same as a unit source
+xref a a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.6 as=0.6 pd=3 ps=3 ; half the sense device
+xcap_a a vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; about 0.8 pF, the kick from sw stays near 2 mV
 
-* SENSE, FOLDED INTO X
-xsense s a sw vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9 ; 4 times the reference at sw = 0
-xcascode f on s vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9 ; blocks the path while off
-xdiode_f f f vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9 ; short, keeps the fold pole near 0.1 ns
-xfold x f vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9 ; 1:1 fold
-xkeep_f f vss vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; holds f near vdda with no current
-xsink_x1 x m x_on vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; four units, trip a few mV past zero
-xsink_x2 x m x_on vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; sink unit 2
-xsink_x3 x m x_on vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; sink unit 3
-xsink_x4 x m x_on vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; sink unit 4
-xswitch_x x_on on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; switched at the source, no dead node on x
+* SENSE
+xsense s a sw vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.2 as=1.2 pd=5 ps=5 ; about 5 uA at sw = 0, gm/I about 12/V at the trip
+xcascode x on s vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; blocks the path while off, small drain on x
+
+* X SOURCES
+xsource_x1 x vbp x_on vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; two units, about 2 uA each at x, trip near +15 mV
+xsource_x2 x vbp x_on vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; unit 2
+xswitch_x x_on on_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; switched at the source, no dead node on x
+xpark x vbn park vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; about 1 uA, y 0.2 V above x while off
+xswitch_park park on_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 
 * TURN-OFF OFFSET
-xsink_offset1 x m x_offset vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; six units, about 30 mV more at tt
-xsink_offset2 x m x_offset vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; offset unit 2
-xsink_offset3 x m x_offset vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; offset unit 3
-xsink_offset4 x m x_offset vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; offset unit 4
-xsink_offset5 x m x_offset vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; offset unit 5
-xsink_offset6 x m x_offset vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; offset unit 6
-xswitch_offset x_offset offset vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as the sink switch
+xsource_offset1 x vbp x_offset vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; 2.8 units, trip near -42 mV at tt
+xsource_offset2 x vbp x_offset vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; offset unit 2
+xsource_offset3 x vbp x_offset vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.8 l=1 ad=0.24 as=0.24 pd=1.8 ps=1.8 ; 0.8 unit, sets the landing
+xswitch_offset x_offset offset_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; same as the unit switch
 
 * TRANSIMPEDANCE STAGE
-xtia y x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; x rests at its gate-source drop
-xsource_t1 y vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=6 ps=6 ; three units, 15 uA
-xsource_t2 y vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=6 ps=6 ; unit 2
-xsource_t3 y vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=6 ps=6 ; unit 3
-xfeedback x y vss sky130_fd_pr__res_high_po_0p35 l=80 ; about 87 kohm
-xclamp x x y vss sky130_fd_pr__nfet_05v0_nvt w=2 l=1 ad=0.6 as=0.6 pd=3 ps=3 ; native, limits y's fall at a large forward current
+xtia y x vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5 ; x rests a PMOS drop below vdda
+xsink_t y vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=3 as=3 pd=11 ps=11 ; about 10 uA, sets the stage's speed
+xfeedback x y vss sky130_fd_pr__res_xhigh_po_0p35 l=27 ; about 200 kohm
+* The clamp feeds x from vdda at a large forward drop. Without it x fell to
+* near 0 V at twice the sense current and took several ns to come back.
+xclamp vdda y x vss sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; native, conducts once y is about 0.5 V above x
 
 * SECOND STAGE
-* z is parked high while off, so a forward current at turn-on leaves it there
-* and cond follows on at once.
-xgain z y z_on vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same density as xtia, trips at x = y
-xswitch_z z_on on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9 ; wide, turn-off edge
-xsource_z1 z vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=6 ps=6 ; three units, 15 uA
-xsource_z2 z vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=6 ps=6 ; unit 2
-xsource_z3 z vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=6 ps=6 ; unit 3
-xpark_z z on vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parks z high while off
+xgain z y vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5 ; same density as xtia, trips at x = y
+xsink_z z vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=3 as=3 pd=11 ps=11 ; as xsink_t, no current while z is low
 
-* OUTPUT, cond = on and z
-xz_b_p z_b z vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; high threshold, small fall of z turns MN off
-xz_b_n z_b z vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; weak side
-xcond_pa cond_mid z_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; series pair of the NOR
-xcond_pb cond on_b cond_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; series pair of the NOR
-xcond_na cond z_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; fast fall of cond
-xcond_nb cond on_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small NOR input
+* OUTPUT, cond = on and not z
+xcond_pa cond_mid on_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5 ; series pair of the NOR
+xcond_pb cond z cond_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5 ; series pair of the NOR
+xcond_na cond z vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9 ; strong, low threshold, a small rise of z turns MN off
+xcond_nb cond on_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; small NOR input
 
 Cwire_x x vss 3f
 Cwire_y y vss 3f
@@ -241,8 +231,8 @@ xon_b_p on_b on vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58
 xon_b_n on_b on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the cascode and NOR gates
 xdecouple vss vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 0.6 pF on vbn
 
-* REFERENCE AND 1.4ICA
-xsink_ref a vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 5 uA unit
+* REFERENCE AND REPLICA
+xsink_ref a vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; about 5.3 uA
 xref a a vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1/4 of the sense device
 xcap_a a vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; about 0.8 pF to vdda against the kick from sw
 xreplica replica_s a vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as xref, sets the sink unit
@@ -254,31 +244,29 @@ xmirror m m vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.5
 * is near -0.8 V.
 xsense s a sw_sense sw_sense sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 4 times the reference at sw_sense = vdda
 xcascode x on_b s vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; wide, keeps the pole at s short
-xsink_x1 x m x_on vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; four units, trip a few mV past zero
+xsink_x1 x m x_on vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; four units of about 4.5 uA, trip a few mV past zero
 xsink_x2 x m x_on vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; sink unit 2
 xsink_x3 x m x_on vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; sink unit 3
 xsink_x4 x m x_on vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; sink unit 4
 xswitch_x x_on on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; switched at the source, no dead node on x
 
 * TURN-OFF OFFSET
-xsink_offset1 x m x_offset vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; two units, about 25 mV more at tt
+xsink_offset1 x m x_offset vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; two units, about 40 mV more at tt
 xsink_offset2 x m x_offset vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; offset unit 2
 xswitch_offset x_offset offset vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as the sink switch
 
 * TRANSIMPEDANCE STAGE
 xtia y x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; x rests at its gate-source drop
-xsource_t1 y vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=6 ps=6 ; three units, 15 uA
+xsource_t1 y vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=6 ps=6 ; two units, about 16 uA
 xsource_t2 y vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=6 ps=6 ; unit 2
-xsource_t3 y vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=6 ps=6 ; unit 3
 xfeedback x y vss sky130_fd_pr__res_high_po_0p35 l=80 ; about 87 kohm
 xclamp x x y vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; limits y's fall at a large forward current
 
 * SECOND STAGE
 xgain z y z_on vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same density as xtia, trips at x = y
 xswitch_z z_on on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9 ; wide, turn-off edge
-xsource_z1 z vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=6 ps=6 ; three units, 15 uA
+xsource_z1 z vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=6 ps=6 ; two units, as the first stage
 xsource_z2 z vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=6 ps=6 ; unit 2
-xsource_z3 z vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=6 ps=6 ; unit 3
 xpark_z z on vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parks z high while off
 
 * OUTPUT, cond = on and z

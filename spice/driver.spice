@@ -136,13 +136,18 @@ xinv slow y vdd vss driver_inverter
 .subckt driver_n request cond other ready vdrv vss gn state offset armed
 xcontrol request cond other ready drive_b state offset armed vdrv vss driver_control
 
-* taper to MN's 0.6 pF, about 5 per stage
-xstage1_p stage1 drive_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=17 ps=17
-xstage1_n stage1 drive_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9
-xstage2_p stage2 stage1 vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=70 l=0.5 nf=7 ad=26 as=28 pd=77 ps=82
-xstage2_n stage2 stage1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=35 l=0.5 nf=4 ad=12 as=14 pd=38 ps=44
-xfinal_p gn stage2 vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=75 as=80 pd=220 ps=234
-xfinal_n gn stage2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=7.5 as=8 pd=22 ps=24 ; weak, a 0.4 ns fall lets the reverse current carry MN's kick
+* taper, final pair driven apart
+* Each final device has its own gate driver. The final device that must let go
+* is switched by the strong side of its driver and the one that takes over by
+* the weak side, so the pair never conducts together and the weak side sets
+* the edge.
+xstage1 drive_b stage1 vdrv vss driver_inverter
+xpull_up_p pull_up_b stage1 vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9 ; releases the pull-up first at turn-off
+xpull_up_n pull_up_b stage1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5 ; turn-on edge, after the pull-down has let go
+xpull_down_p pull_down stage1 vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2 ps=2 ; weak, the pull-down comes in late and slowly
+xpull_down_n pull_down stage1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.9 as=0.9 pd=4 ps=4 ; releases the pull-down first at turn-on
+xfinal_p gn pull_up_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=6 ad=22.5 as=30 pd=66 ps=88 ; about 0.4 ns rise into MN's 0.6 pF
+xfinal_n gn pull_down vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.6 as=3.6 pd=13 ps=13 ; weak, a 0.7 ns fall lets the reverse current carry MN's kick
 
 * state, taken at the gate itself
 xstate_b gn gn_b vdrv vss driver_inverter
@@ -157,15 +162,16 @@ Cwire_gn gn vss 20f
 .subckt driver_p request cond other ready vdrv vss gp state offset armed
 xcontrol request cond other ready drive_b state offset armed vdrv vss driver_control
 
-* taper to MP's 2 pF, about 5 per stage, gp low turns MP on
-xstage1_p stage1 drive_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=17 ps=17
-xstage1_n stage1 drive_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9
-xstage2_p stage2 stage1 vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.5 nf=4 ad=24 as=24 pd=70 ps=70
-xstage2_n stage2 stage1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.5 nf=2 ad=12 as=12 pd=35 ps=35
-xstage3_p stage3 stage2 vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=240 l=0.5 nf=24 ad=90 as=94 pd=264 ps=274
-xstage3_n stage3 stage2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=45 as=49 pd=132 ps=142
-xfinal_p gp stage3 vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=45 as=49 pd=132 ps=142 ; weak, a 0.4 ns rise lets the reverse current carry MP's kick
-xfinal_n gp stage3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 nf=30 ad=112 as=120 pd=330 ps=352
+* final pair driven apart, gp low turns MP on
+* As in driver_n, the weak side of each gate driver brings its final device in
+* only after the other has let go. Two inversions are enough because drive_b
+* already has the polarity of gp.
+xpull_up_p pull_up_b drive_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=6 as=12 pd=18 ps=36 ; releases the pull-up first at turn-on
+xpull_up_n pull_up_b drive_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; weak, sets how late MP's turn-off lands
+xpull_down_p pull_down drive_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 nf=3 ad=15 as=15 pd=44 ps=44 ; turn-on edge of MP
+xpull_down_n pull_down drive_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.6 as=3.6 pd=13 ps=13 ; releases the pull-down first at turn-off
+xfinal_p gp pull_up_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=6 ad=22.5 as=30 pd=66 ps=88 ; weak, a 0.8 ns rise lets the reverse current carry MP's kick
+xfinal_n gp pull_down vss vss sky130_fd_pr__nfet_g5v0d10v5 w=130 l=0.5 nf=13 ad=52.5 as=52.5 pd=154 ps=154 ; 0.2 ns fall into MP's 2 pF
 
 * state, taken at the gate itself, high while MP is on
 xstate gp state vdrv vss driver_inverter

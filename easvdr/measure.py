@@ -352,7 +352,7 @@ def switching(folder):
     # excursion past each rail and gate state
     past = {"n": -table["v_sw"], "p": table["v_sw"] - table["v_out"]}
     gate_off = {"n": table["v_gn"] < GATE_THRESHOLD_N, "p": table["v_gp"] > level_p}
-    forward = {"n": table["i_pgnd"], "p": table["i_vout"]}
+    forward = {"n": -table["i_acp"], "p": table["i_acp"]}
 
     figures = {}
     half = period / 2
@@ -393,9 +393,10 @@ def switching(folder):
                 late_cycles += 1
                 late_time += time_above(time[keep], excess[keep])
 
-        # The gate charge of MN and MP returns through pgnd and vout, so each gate edge puts a
-        # spike on the forward current. The peak is taken away from the edges and the current
-        # at turn-off just ahead of the falling edge.
+        # The gate charge of MN and MP returns through pgnd and vout, and a slow turn-off edge
+        # spreads it over the last ns before the gate crosses its threshold, so the switch
+        # current is taken from the coil side of sw. The peak is taken away from the edges and
+        # the current at turn-off just ahead of the falling edge.
         edges = np.concatenate((ons, offs))
         quiet = (time >= start) & (np.min(np.abs(time[:, None] - edges[None, :]), axis=1) > EDGE_GUARD)
         peak = np.max(forward[name][quiet])

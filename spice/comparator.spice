@@ -137,7 +137,7 @@ xreplica late_gate late_gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 a
 xsink_replica late_gate vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; about 1 uA, settles late_gate within a few cycles of start
 xcap_late late_gate vdda sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; about 0.25 pF against the kick from sw_sense
 xswitch_armed late_b armed_b sw_sense sw_sense sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=17 ps=17 ; wide, late_b must follow sw_sense within tens of ps
-xlate late_d late_gate late_b vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.9 as=0.9 pd=4 ps=4 ; its width sets where the landing settles, about +0.05 ns at tt
+xlate late_d late_gate late_b vdda sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.45 as=0.45 pd=2.6 ps=2.6 ; its width sets where the landing settles, about +0.05 ns at tt
 * The window switch is a PMOS because late_c sits about 1 V above vss, which an
 * NMOS with its gate at vdda cannot pass near vdda 1.8 V.
 xswitch_gate late_c gate_late late_d vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5 ; off once MP's gate is on

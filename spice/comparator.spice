@@ -1,5 +1,7 @@
-* Unit current sources carry 5 uA from the 10 uA bias lines. The diodes on ibn
-* and ibp are wide to leave the bias block headroom at vdda 1.35 V, ss_cold.
+* The bias diodes carry 10 uA at L = 4 um. A source of another length does not
+* scale with W/L alone: a W = 5, L = 1 PMOS on vbp carries about 8 uA and the
+* NMOS twin on vbn about 5.3 uA at tt. The diodes are wide to leave the bias
+* block headroom at vdda 1.35 V, ss_cold.
 
 .subckt comparator_bias ibn ibp vdda vss
 * 160 um2 diodes, 10 uA each

@@ -15,6 +15,22 @@ timeout, and MP carries up to 9 mA of reverse current before it turns off. sw th
 far junction and the next cycles start from the wrong phase. A 40-cycle scratch run of the high
 side's first cut, before its fix for a 1.8 V output, showed the same pattern.
 
+A 24-cycle scratch run of the same deck (held 3.4 V, EMF 2.3 V, tt) on the committed circuit
+showed a second way in. In cycle 15 MN turned on, the current reversed, and cond_n stayed high
+with 50 mA of reverse current, so MN stayed on for the rest of the run and the tank rang up to
+121 mA. In comparator_n_off of that cut, the offset sinks (about 83 uA) outweighed the
+transimpedance sources (25 uA). Once the sense current fell to zero, x collapsed, and the native
+clamp between x and y conducted backwards with no gate drive. That held y about 0.3 V above x,
+short of the second stage's trip, which at vdda 3.4 V needs more drive than at 2.8 V. In a slow
+ramp on the block alone the trip was still normal (-26 to -30 mV with the offset, vdda 1.8 to
+4.5 V), so only the fast fall of the sense current showed it.
+
+The low-side turn-off detector was since rebuilt for its quiescent current (note on the quiescent
+current). Its offset sources no longer outweigh its stage, and its slow-ramp trip stays at +32 to
++34 mV without the offset and -26 to -28 mV with it from vdda 1.8 to 4.5 V. The steady bench at
+2.0 V peak on the merged circuit (tt, `signoff sim`) still ended its search 17.2% off, so the
+limit cycle has another cause as well.
+
 Not tried yet: a timeout that ends a conduction whose cond fell before crossed was set, and a
 crossed latch whose wait shortens at a high output. The rows reverse_2v0, reverse_2v0_mismatch,
 coldstart_1v8 and vout_max_1v8 stay open on this failure.

@@ -180,10 +180,10 @@ landing loop, and the turn-off edge is slowed.
      - the window of each late detector is closed by the switch's own gate (a skewed inverter
        that trips near the switch's threshold), and the late current is integrated on the hold
        capacitor, so no fast decision is needed
-     - switching bench prints landing_n_ns, landing_p_ns, late_share and hold voltages (run at tt,
-       1.5 V peak: -0.11 ns for MN and -0.15 ns for MP with both loops still travelling from the
-       early end in its 46 cycles; scratch fixed-EMF runs of 55 to 80 cycles settled at +0.05 ns
-       on each side); ss_cold and ff_hot not yet run
+     - switching bench prints landing_n_ns, landing_p_ns, late_share and hold voltages, after 24
+       settling cycles (run at tt, 1.5 V peak: +0.02 ns for MN and +0.04 ns for MP once the late
+       devices were narrowed, failure note on the landing point; ff_hot: +0.00 and -0.23 ns;
+       ss_cold did not finish within the bench's time limit)
    * - L2
      - a bleed of 3 ps a cycle needs 370 to 500 cycles to travel from the early end, longer than
        any run
@@ -196,9 +196,11 @@ landing loop, and the turn-off edge is slowed.
      - 1.5 V peak, 5 kohm: the peak drop across a 10 ohm switch is under a fixed turn-off offset,
        so the switch turns off at its minimum on-time; at 500 ohm it turns off late
      - high
-     - not fixed yet: the turn-off offset is still a fixed current ratio
-     - switching bench at 500 ohm and 5 kohm (`make switching-range`, run at tt: at 5 kohm both
-       switches pulse twice a cycle, at 500 ohm MN lands 0.5 ns late); open in signoff/pending
+     - not fixed yet: the turn-off offset is still a fixed current ratio; a turn-off loop was
+       tried on a scratch copy and not kept (failure note on the turn-off over the load)
+     - switching bench at 500 ohm and 5 kohm (`make switching-range`, run at tt on the committed
+       circuit: at 500 ohm MN turns off 1.48 ns and MP 1.73 ns after the zero crossing; the 5 kohm
+       run did not finish within the bench's time limit); open in signoff/pending
    * - L4
      - a loop that only delays from the other switch's turn-off never starts; an early end beyond
        the other rail turns a switch on while the other conducts
@@ -222,14 +224,16 @@ landing loop, and the turn-off edge is slowed.
      - tt, 1.5 V peak: MP's gate swing alone lifts sw 0.27 V above vout and MN's pulls it 0.12 V
        below pgnd, whatever the landing
      - high
-     - the last stage of each taper is weak on the turn-off side, so the reverse current that
-       builds while the gate swings carries the charge away
-     - switching bench prints sw_off_n_v and sw_off_p_v (run at tt, 1.5 V peak: 0.10 V for MN and
-       0.16 V for MP against 0.1 V, so MP stays open); the failure note on the turn-off kick
+     - each final device of a driver has its own gate driver, weak on the turn-off side, so the
+       reverse current that builds while the gate swings carries the charge away
+     - switching bench prints sw_off_n_v and sw_off_p_v (run at tt, 1.5 V peak: 0.01 V for MN and
+       0.03 V for MP against 0.1 V); the failure notes on the turn-off kick and the driver current
    * - W2
      - ss_cold, 1.5 V peak: in one MP conduction of three the detector ends the conduction about 5
        ns after turn-on and the junction carries the rest of the half cycle
      - high
      - cond is taken only after it has held about 1.5 ns (crossed latch), and the loops remove
        the early landings behind the reverse spikes
-     - switching bench prints strong_off_n and strong_off_p; at ss_cold not yet run
+     - switching bench prints strong_off_n and strong_off_p, with the switch current taken from the
+       coil side of sw so that a slow gate edge's charge is not counted (run at tt: 0 and 0); at
+       ss_cold not yet run

@@ -8,10 +8,13 @@ peak. Each switch has two detectors. A turn-on detector asks for turn-on once sw
 level on its way to the rail, and a landing loop moves that level from cycle to cycle so that the
 gate is up just as sw arrives. A turn-off detector, a common-gate current comparator with an
 unbalanced bias, reports forward current above a small offset, and the switch turns off when that
-report falls. The driver latches the command, turns a switch on once per conduction of the other,
-and turns it off only after the turn-off report has risen and fallen, so an early turn-on cannot
-arm its own turn-off. Its last stage is weak on the turn-off side, so the gate swings off slowly
-enough for the reverse current to carry away the charge that the gate swing pushes into sw. A
+report falls. The low-side turn-off detector draws its sense current straight from the input of
+a PMOS transimpedance stage, so the current flows from vdda once. The driver latches the command,
+turns a switch on once per conduction of the other, and turns it off only after the turn-off
+report has risen and fallen, so an early turn-on cannot arm its own turn-off. Each final pull-up
+and pull-down of a driver has its own small gate driver, so the pair never conducts together, and
+the turn-off side is weak, so the gate swings off slowly enough for the reverse current to carry
+away the charge that the gate swing pushes into sw. A
 beta-multiplier bias feeds the detectors, everything runs from the output, and start-up devices
 beside the switches bring the output up from 0 V.
 
@@ -19,7 +22,8 @@ Each landing loop keeps a hold capacitor of about 1 pF that sets its detector's 
 detector passes a current while sw is more than a few tens of mV past the rail and the switch's
 own gate is still off, in the window that opens when the switch is armed. That charge moves the
 trip earlier, and a bleed of 0.4 to 0.5 uA moves it back by 25 to 30 mV a cycle, a few tens of ps
-of landing. While
+of landing. The width of each late device sets where the landing settles, about +0.05 ns at tt.
+While
 ready is low the hold sits at its early end, and the loops settle within about 20 to 30 cycles of
 ready. The early end keeps each trip clear of the other rail (the low-side trip at least about
 0.45 V under vdda, the high-side trip at least about 0.3 V above vss), and below about 2.5 V of
@@ -74,24 +78,42 @@ gate pulse at all with the output at 1.07 V, while the tt and ss_cold searches e
 
 The switching bench (`make switching`) holds the output and drives sw from the coil. Run alone at
 tt and 1.5 V peak on the committed circuit (`signoff sim signoff/easvdr.toml switching --corner tt
---at vdd=1.5`, schematic, nominal) it ended its search 0.43% off the target current after 26
-cycles and measured 20 more:
+--at vdd=1.5`, schematic, nominal) it ended its search 0.02% off the target current after 26
+cycles, let the loops settle for 24 more and measured 20:
 
 | Figure | MN | MP | Budget |
 |---|---|---|---|
-| turn-off from the current's zero crossing | -0.13 ns | +0.10 ns | within 1.5 ns |
-| turn-on landing from sw reaching the rail | -0.11 ns | -0.15 ns | within 0.1 ns |
-| excursion past the rail at turn-on | 0.08 V | 0.10 V | 0.1 V |
-| excursion past the rail at turn-off | 0.10 V | 0.16 V | 0.1 V |
-| cycles landing late | 0 | 0 | |
+| turn-off from the current's zero crossing | +0.44 ns | +0.60 ns | within 1.5 ns |
+| turn-on landing from sw reaching the rail | +0.02 ns | +0.04 ns | within 0.1 ns |
+| excursion past the rail at turn-on | 0.08 V | 0.08 V | 0.1 V |
+| excursion past the rail at turn-off | 0.01 V | 0.03 V | 0.1 V |
+| cycles landing late, strong turn-offs | 0, 0 | 2 of 20, 0 | |
 | gate rises per cycle, quick turn-offs | 1, 0 | 1, 0 | 1, 0 |
 
-The bench's 46 cycles end before the loops have travelled from their early ends, so both land a
-little early there. Scratch runs with a fixed EMF over 55 to 80 cycles (same corner, output held at
-2.55 V) settled at about +0.05 ns on each side. vdrv drew 262 uA (budget 200 uA) and the coil
-current peaked at 9.7 mA. With the output held at 1.8 V (scratch runs, EMF 1.24 V) each switch
-turned on once a cycle, late on its body junction by 1.1 to 1.3 ns, which the loops allow below
-2.7 V of output.
+vdrv drew 182 uA (budget 200 uA) and the coil current peaked at 9.6 mA. The same bench elsewhere
+(each a `signoff sim` run of the committed circuit, schematic, run next to others on a loaded
+machine):
+
+| Run | Turn-off MN, MP | Landing MN, MP | Excursion at turn-on MN, MP | vdrv |
+|---|---|---|---|---|
+| ff_hot, 1.5 V peak | -0.71, +0.81 ns | +0.00, -0.23 ns | 0.10, 0.09 V (0.23 V at MN's turn-off) | 197 uA |
+| ss_cold, 1.5 V peak | not finished within the bench's 20 minutes | | | |
+| tt, 500 ohm | +1.48, +1.73 ns | +0.42, +0.12 ns | 0.64, 0.14 V | 182 uA |
+| tt, 5 kohm | not finished within the bench's 20 minutes | | | |
+| tt, 1.2 V peak | +0.97, +1.72 ns | +0.76, +0.08 ns | 0.63, 0.09 V | |
+| tt, 2.0 V peak | ngspice stopped on a time step too small at a PNP node | | | |
+| tt, output held at 1.8 V | +1.74, +2.75 ns | +2.24, +1.26 ns | 0.72, 0.63 V | |
+| ff_hot, output held at 1.8 V | -0.07, +2.59 ns | +1.90, -0.24 ns | 0.60, 0.10 V | 125 uA |
+
+Every run showed one gate rise per switch and cycle. Below about 2.5 V of output the turn-on lands
+late on the body junction, as the loops allow. The turn-off over the load is open (failure note on
+the turn-off over the load), and so are the corners.
+
+The passive_held bench (`make passive-held`) runs the passive path alone, the core with the bias
+held off, at a given EMF and held output. At ff_hot with the output held at 1.8 V, the switching
+bench needed an EMF of 1.248 V for 1.81 mA, and at that EMF the passive path delivered 0.23 uA
+(`make passive-held CORNER=ff_hot VHELD=1.8 EMF=1.24798`), so once ready has risen the control
+delivers far more than the passive path would.
 
 The comparator_ramp bench (`make comparator`, not run in CI) drives each comparator and its driver
 with a 7 mV/ns ramp behind 10 ohm and prints the time from the input's zero crossing to the gate's
@@ -134,6 +156,7 @@ beside the IP, so the drawn core can still be compared with its schematic.
 | coldstart | `benches/coldstart.sp` | cycles, vout_max |
 | passive | `benches/passive.sp` | the steady figures with the bias held off (vout is the row passive_1v8) |
 | bias_start | `benches/bias_start.sp` | ibias_ua, ready_v, the gate states while ready is low |
+| passive_held | `benches/passive_held.sp` | iout_ma, target_ma, current_ratio, vin_peak and emf of the passive path at a given EMF with the output held |
 | switching | `benches/switching.sp` | per switch the turn-off error, turn-on landing, excursions past the rail at turn-on and turn-off, late share, hold voltage, strong turn-offs, gate rises per cycle and quick turn-offs, the overshoot past each rail, idrv_ua, vin_peak, coil_peak_ma |
 | comparator_ramp | `benches/comparator_ramp.sp` | toff_n_ns, toff_p_ns |
 | clamp_iv | `benches/clamp_iv.sp` | leak_4v0_ua, hold_5v0_ma, trip_1ma_v |
@@ -163,8 +186,8 @@ EMF step, so each run's settled current is extrapolated from the means of its la
 three cycles. The first step assumes that the current grows with the EMF's excess over 2/pi of vheld
 (the fundamental of the sw square wave), and later steps are a secant, each limited to 8% of the
 EMF. The first run is 16 cycles and later ones 10, and the search stops within 1% after at most five
-runs. The 20 cycles that follow at the last EMF are the measured window, and the run fails if their
-mean output current is 2% or more off the target.
+runs. 24 cycles at the last EMF let the landing loops settle, the 20 cycles after them are the
+measured window, and the run fails if their mean output current is 2% or more off the target.
 
 The switching figures are taken over the measured window. Each MN figure (n) below has an MP twin
 (p) of the same name.
@@ -176,7 +199,7 @@ The switching figures are taken over the measured window. Each MN figure (n) bel
 | sw_off_n_v | largest excursion in the 3 ns after the gate's turn-off crossing |
 | late_share_n, late_n_ns | share of cycles, and time per cycle, with sw more than 50 mV past the rail while the gate is still off (gn below 0.8 V, gp above vout - 1.0 V) |
 | hold_n_v | mean voltage of the landing loop's hold capacitor (xon_n.hold, xon_p.hold) |
-| strong_off_n | turn-offs with the forward current (i_pgnd, i_vout) above a quarter of its peak |
+| strong_off_n | turn-offs with the switch current, taken from the coil side of sw, above a quarter of its peak |
 | search_runs, search_cycles | runs and cycles of the EMF search before the window (also printed by steady and coldstart) |
 
 `easvdr/measure.py` computes the figures from what the decks write and fails on a missing,
@@ -199,8 +222,8 @@ make test      # measurement tests, then signoff run on every configuration, the
 `make steady` prints every figure and then the rows it bears on; it exits non-zero while one of
 those rows is missed (iq_1v5 today), because `signoff sim` does. Both create the Python environment in `.venv` (numpy, scipy, matplotlib, pytest) on first use.
 `make switching` (tt at 1.2, 1.5 and 2.0 V peak), `make switching-range` (tt at 1.5 V peak with
-the output held at 1.8 V, and into 500 ohm and 5 kohm), `make coldstart`, `make passive`,
-`make bias_start`, `make clamp` and `make comparator` run the other benches. CI runs `.ci/run`, which installs make and python3-venv and then calls `make test`.
+the output held at 1.8 V, and into 500 ohm and 5 kohm), `make passive-held`, `make coldstart`,
+`make passive`, `make bias_start`, `make clamp` and `make comparator` run the other benches. CI runs `.ci/run`, which installs make and python3-venv and then calls `make test`.
 
 ## Run times
 

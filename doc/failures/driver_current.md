@@ -13,6 +13,17 @@ from vdrv, and the excursions past the rail within 3 ns of each turn-off fell to
 0.033 V (MP), because the slower turn-off edges let the reverse current carry the gate's kick
 away.
 
+Other attempts on the high side, each a scratch run of the switching bench at tt, were not kept:
+
+- a strong final pull-up of 80 to 90 um, which raised MP's kick to 0.075 to 0.11 V;
+- an NMOS follower from vdrv for a fast first part of MP's turn-off, which overlapped the
+  pull-down for one stage delay (17 uA more) and stopped near 1.4 V on its body effect;
+- a strong pull-up limited by a PMOS with its gate on gp, whose current faded long before MP's
+  threshold;
+- a boost cut by an inverter on gp, which either stalled ngspice at the start or cut too late to
+  help;
+- a series resistor in the final pull-up, a small gain for 3 uA more.
+
 The slower edge of MP's gate moved the gate charge into the last 0.8 ns before the gate crosses
 its threshold. That charge returns through vout, so the bench's count of turn-offs with the
 forward current above a quarter of its peak read the charge as forward current and counted every

@@ -29,9 +29,10 @@ ready. The early end keeps each trip clear of the other rail (the low-side trip 
 0.45 V under vdda, the high-side trip at least about 0.3 V above vss), and below about 2.5 V of
 output the turn-on may land late on the body junction, as the passive start does.
 
-The main figure is met at the typical corner: in CI the steady bench at tt and 1.5 V peak gives
-VCR 1.79 and PCE 78.9% (schematic). The quiescent current, the rows at 2.0 V peak, the cold start and the slow
-corner are still open, and `signoff/pending` lists every open row with its reason.
+The main figure and the quiescent current are met at the typical corner: in CI the steady bench
+at tt and 1.5 V peak gives VCR 1.85, PCE 84.5% and iq 150 uA (schematic). The rows at 2.0 V peak,
+the cold start and the slow corner are still open, and `signoff/pending` lists every open row with
+its reason.
 
 ```
  coil (EMF, L, R, Ct)   CF 4.7n        +---------------- easvdr ------------------------+
@@ -51,30 +52,30 @@ to `build/signoff/easvdr/report.json`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt, VCR at 1.5 V peak, 1 kohm | at least 1.6 | 1.79 (met) | | |
-| vcr_1v5 | at least 1.6 | 1.79 | 0.85 (output 1.28 V) | 1.75 |
-| pce_1v5 | at least 65% | 78.9% | 39.3% | 72.4% |
-| reverse_2v0 | at most 3% | no value (search 22.4% off) | no value (search 16.4% off) | no value (search 27.5% off) |
-| reverse_2v0_mismatch, 10 samples at tt | at most 3% | no value (searches 9.0 to 29.4% off) | | |
-| coldstart_1v8, cycles | at most 200 | no value (search 6.3% off) | no value (search 2.9% off) | no value (search 3.0% off) |
+| function_tt, VCR at 1.5 V peak, 1 kohm | at least 1.6 | 1.85 (met) | | |
+| vcr_1v5 | at least 1.6 | 1.85 | 0.85 (output 1.29 V) | 1.81 |
+| pce_1v5 | at least 65% | 84.5% | 40.2% | 79.2% |
+| reverse_2v0 | at most 3% | no value (search 16.5% off) | no value (search 3.2% off) | no value (search 10.7% off) |
+| reverse_2v0_mismatch, 10 samples at tt | at most 3% | no value (searches 9.9 to 31.8% off either way) | | |
+| coldstart_1v8, cycles | at most 200 | no value (search 19.0% off) | no value (search 3.0% off) | no value (search 11.3% off) |
 | vout_max_1v8 | at most 5.0 V | no value | no value | no value |
-| iq_1v5 | at most 200 uA | 261 uA | | |
-| bias_startup | at least 2 uA | 5.60 uA | 3.29 uA | 7.36 uA |
-| passive_1v8, output with the bias held off | at least 1.35 V | 1.85 V | 1.78 V | 1.92 V |
+| iq_1v5 | at most 200 uA | 150 uA (met) | | |
+| bias_startup | at least 2 uA | 6.14 uA | 3.48 uA | 7.83 uA |
+| passive_1v8, output with the bias held off | at least 1.35 V | 1.85 V | 1.78 V | 1.91 V |
 | clamp_leak_4v0, clamp current at 4.0 V | at most 1 uA | 0.387 uA | 0.242 uA | 0.629 uA |
-| pce_1v5_stretch | at least 75% | 78.9% | | |
-| vcr_1v2_stretch | at least 1.5 | no value (search 7.5% off) | no value (search 2.8% off) | 0.89 |
+| pce_1v5_stretch | at least 75% | 84.5% | | |
+| vcr_1v2_stretch | at least 1.5 | no value (search 16.9% off) | no value (search 4.1% off) | no value (search 15.1% off) |
 | model_agreement | at most 3 points | not built | | |
 
 These are from the `signoff run signoff/easvdr.toml` inside one run of `.ci/run` on a clean clone
 of the circuit as committed here (schematic, clamp_leak_4v0 on the start-up block alone). "No
 value" is a run whose EMF search ended 1% or more off the asked input peak, so the measurement
-failed it. The steady run at tt also printed sw 0.16 V past vout and 0.09 V below pgnd, reverse
-charge 0.67% on the MN path and 2.11% on the MP path, and one gate pulse per switch and cycle; at
-ff_hot sw went 0.11 V past vout and 0.19 V below pgnd. At ss_cold and 1.5 V peak MP is never driven
-(failure note on the high-side turn-on at ss_cold), and at 1.2 V peak the ff_hot run showed no
-gate pulse at all with the output at 1.07 V, while the tt and ss_cold searches ended off target. At 2.0 V peak the output runs a limit cycle (failure note on the limit cycle at
-2.0 V peak), so no EMF meets the asked peak.
+failed it. The steady run at tt also printed sw 0.09 V past vout and 0.09 V below pgnd, reverse
+charge 0.47% on the MN path and 1.90% on the MP path, and one gate pulse per switch and cycle; at
+ff_hot sw went 0.11 V past vout and 0.13 V below pgnd, with 3.95% reverse charge on the MP path
+and iq 230 uA. At ss_cold and 1.5 V peak MP is never driven (failure note on the high-side
+turn-on at ss_cold). At 2.0 V peak the output runs a limit cycle (failure note on the limit cycle
+at 2.0 V peak), so no EMF meets the asked peak, and the cold-start searches end off target too.
 
 The switching bench (`make switching`) holds the output and drives sw from the coil. Run alone at
 tt and 1.5 V peak on the committed circuit (`signoff sim signoff/easvdr.toml switching --corner tt

@@ -228,10 +228,8 @@ the output held at 1.8 V, and into 500 ohm and 5 kohm), `make passive-held`, `ma
 
 ## Run times
 
-The run of `.ci/run` behind the results above (clean clone, 8 cores, empty HOME) took 22 min 17 s
-of wall time and 128 CPU-minutes (target 30 minutes and 150 CPU-minutes), of which the spec check
-took 21 min 50 s. In that run, on one ngspice thread each, the steady bench at tt took 4 min 10 s
-(60 cycles of search, 18 more), a steady run at 2.0 V peak 6 min 45 s (its search ran to the limit
-of 102 cycles) and the cold start at tt 14 min (40 cycles of search and 300 from 0 V), read from
-the times of their files. A second run of `.ci/run` on a later commit, which changed only documents
-and the reasons in the pending list, gave the same figures in 22 min 39 s and 128 CPU-minutes.
+The run of `.ci/run` behind the results above (clean clone, 8 cores, empty HOME) took 31 min 5 s of
+wall time and 136 CPU-minutes (target 30 minutes and 150 CPU-minutes), of which the spec check
+took 30 min 44 s. Four scratch runs of the switching bench shared the machine for about its first
+20 minutes, so the wall time is longer than on an idle machine. The time of each bench was not
+read in this run.

@@ -222,7 +222,7 @@ make test      # measurement tests, then signoff run on every configuration, the
 
 `make steady` prints every figure and then the rows it bears on; it exits non-zero when one of
 those rows is missed, because `signoff sim` does. On the committed circuit every one of them is met
-at tt and it exits 0 (run on a clean checkout). Both create the Python environment in `.venv` (numpy, scipy, matplotlib, pytest) on first use.
+at tt and it exits 0 (run on a checkout of this circuit). Both create the Python environment in `.venv` (numpy, scipy, matplotlib, pytest) on first use.
 `make switching` (tt at 1.2, 1.5 and 2.0 V peak), `make switching-range` (tt at 1.5 V peak with
 the output held at 1.8 V, and into 500 ohm and 5 kohm), `make passive-held`, `make coldstart`,
 `make passive`, `make bias_start`, `make clamp` and `make comparator` run the other benches. CI runs `.ci/run`, which installs make and python3-venv and then calls `make test`.

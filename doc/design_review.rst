@@ -218,7 +218,7 @@ landing loop, and the turn-off edge is slowed.
      - medium
      - budgets counted in cycles: steady at most 120 cycles with its search, cold start at most 40
        cycles of search and 300 from 0 V
-     - `.ci/run` on a clean clone, its time in the README (run: 22 min 17 s and 128 CPU-minutes
+     - `.ci/run` on a clean clone, its time in the README (run: 20 min 37 s and 109 CPU-minutes
        on 8 cores)
    * - W1
      - tt, 1.5 V peak: MP's gate swing alone lifts sw 0.27 V above vout and MN's pulls it 0.12 V

@@ -234,3 +234,6 @@ wall time and 136 CPU-minutes (target 30 minutes and 150 CPU-minutes), of which 
 took 30 min 44 s. Four scratch runs of the switching bench shared the machine for about its first
 20 minutes, so the wall time is longer than on an idle machine. The time of each bench was not
 read in this run.
+A second run of `.ci/run` on a clean clone of a later commit, which changed only documents and
+the reasons in the pending list, ran alone on the machine and gave the same figures in 20 min
+37 s and 109 CPU-minutes (spec check 20 min 10 s).

@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all steady coldstart passive bias_start comparator switching switching-range passive-held clamp setup test measure-test signoff pending clean
+.PHONY: all steady coldstart passive bias_start comparator switching switching-range passive-held clamp mismatch crossings setup test measure-test signoff pending clean
 
 all: steady
 
@@ -45,6 +45,16 @@ passive-held: $(PYTHON)
 
 clamp: $(PYTHON)
 	$(SIGNOFF) sim signoff/easvdr.toml clamp_iv
+
+# reverse charge at 2.0 V peak over 100 fixed seeds, about 10 CPU-hours
+JOBS ?= 4
+mismatch: $(PYTHON)
+	$(SIGNOFF) sim signoff/easvdr.toml steady --corner tt --at vdd=2.0 --samples 100 -j $(JOBS) --out build/mismatch
+
+# each block's shortest bench at the crossing corners
+crossings: $(PYTHON)
+	$(SIGNOFF) sim benches/crossings.toml bias_start clamp_iv --corner ss_hot,ff_cold,ss_res_low,ff_res_high -j $(JOBS) --out build/crossings
+	$(SIGNOFF) sim benches/crossings.toml switching --corner ss_hot,ff_cold,ss_res_low,ff_res_high --at vdd=1.5 -j $(JOBS) --out build/crossings_switching
 
 comparator: $(PYTHON)
 	$(SIGNOFF) sim signoff/easvdr.toml comparator_ramp --corner tt

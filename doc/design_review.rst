@@ -32,8 +32,9 @@ quoted here come from the schematic at the corner named, in the runs that the RE
      - ready from the bias holds gn low and gp high below half the nominal bias current, and
        keepers hold the comparator outputs off with no bias
      - bias_start prints the gate states while ready is low (run, gn stays under 0.11 V at tt);
-       coldstart_1v8 (run, not met). The planted fault that disables the bias start-up is not
-       built yet (pending)
+       coldstart_1v8 (run, not met). The fault bias_kick_off ties off both kick devices of the
+       bias start-up; with it applied, bias_start gave 0.0 uA at tt and no ready at ss_cold
+       (scratch `signoff sim` runs), so bias_startup fails
    * - F3
      - 1.8 V peak at ss_cold with the bias off: the passive output is near 1.5 V, under a 1.6 V
        minimum for the control blocks
@@ -74,7 +75,9 @@ quoted here come from the schematic at the corner named, in the runs that the RE
      - medium
      - offset sigma at most 2 mV per comparator, pair and mirrors sized from the kit's mismatch
        coefficients
-     - reverse_2v0_mismatch (run, not met); the 100-sample make target is not built (pending)
+     - rows offset_spread_n and offset_spread_p on the comparator_offset bench, 30 samples at tt
+       and 2.0 V (run, not met: 6.9 and 9.0 mV); reverse_2v0_mismatch (run, not met);
+       `make mismatch` runs 100 seeds (built, not yet run)
    * - F9
      - drawn core: pgnd and vss both tap the substrate, extraction joins them and LVS fails
      - high

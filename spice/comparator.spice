@@ -112,7 +112,7 @@ xcap_floor vfloor vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; about 0.8 pF, stead
 * sense
 xsource_early early_top vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=3 as=3 pd=11 ps=11 ; 2.5 uA, also limits the sense current
 xkeep_early early_top vss vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; long, holds early_b high with no bias
-xcut early_b gate_on early_top vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5 ; opens while MP is on
+xcut early_b cut early_top vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5 ; opens while MP is on or ready is low
 xrestore restore_mid sw_sense vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; restores early_b within 1 to 2 ns of sw_sense falling
 xrestore_enable early_b armed restore_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; open while armed, so the restore never fights the trip
 xsense early_b sw_sense level vss sky130_fd_pr__nfet_05v0_nvt w=40 l=1 ad=12 as=12 pd=41 ps=41 ; native, trips near the level line
@@ -133,6 +133,14 @@ xarmed_b_p armed_b armed vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3
 xarmed_b_n armed_b armed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 xready_b_p ready_b ready vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 xready_b_n ready_b ready vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+
+* The sense path is cut while ready is low. During the bias start-up the source
+* line runs far above its current, and the sense device, held on by sw_sense
+* for half of every passive cycle, pumped the level line to about 1.4 V.
+xcut_p_gate cut gate_off vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+xcut_p_ready cut ready vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+xcut_n_gate cut gate_off cut_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+xcut_n_ready cut_mid ready vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 
 * LATE DETECTOR
 xreplica late_gate late_gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; its length sets where the landing settles

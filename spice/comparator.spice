@@ -122,6 +122,18 @@ xrequest_p request early_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=
 xrequest_n request early_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; weak side, raises the threshold
 Cwire_early early_b vss 2f
 
+* BOOST
+* Below about 1.6 V at ss_cold, early_b stops at the level line, less than a
+* PMOS threshold under vdda, and the request inverter alone took about 10 ns.
+* The fall of early_b is coupled into a PMOS that a diode replica holds just
+* below conduction, so request rises at once at any vdda.
+xdiode_boost boost_ref boost_ref vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5 ; as wide as xboost
+xsink_boost boost_ref vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; 0.5 uA
+xcap_boost boost_ref vdda sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 0.2 pF to vdda, so the rest point follows vdda's ripple
+xres_boost boost_ref boost_gate vss sky130_fd_pr__res_high_po_0p35 l=100 ; about 100 kohm, holds the kick for a few ns
+xcouple_boost early_b boost_gate sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; about 30 fF, small beside early_b and the level line
+xboost request boost_gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5 ; 0.5 uA at rest, held off by xrequest_n
+
 * WINDOW
 xgate_on_p gate_on gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9 ; strong side, trips near vdda - 1.0 V
 xgate_on_n gate_on gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; weak side

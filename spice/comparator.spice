@@ -115,6 +115,7 @@ xkeep_early early_top vss vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=
 xcut early_b cut early_top vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5 ; opens while MP is on or ready is low
 xrestore restore_mid sw_sense vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; restores early_b within 1 to 2 ns of sw_sense falling
 xrestore_enable early_b armed restore_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; open while armed, so the restore never fights the trip
+xrestore_ready early_b ready restore_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; also restores while ready is low, so request is low when ready rises
 xsense early_b sw_sense level vss sky130_fd_pr__nfet_05v0_nvt w=40 l=1 ad=12 as=12 pd=41 ps=41 ; native, trips near the level line
 
 * output, high while sw_sense is above the trip

@@ -114,7 +114,7 @@ xsource_early early_top vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=3
 xkeep_early early_top vss vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; long, holds early_b high with no bias
 xcut early_b cut early_top vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5 ; opens while MP is on or ready is low
 xrestore restore_mid sw_sense vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; restores early_b within 1 to 2 ns of sw_sense falling
-xrestore_enable early_b armed restore_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; open while armed, so the restore never fights the trip
+xrestore_enable early_b armed_late restore_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; open once armed has held a few ns, so the restore never fights the trip
 xrestore_ready early_b ready restore_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; also restores while ready is low, so request is low when ready rises
 xsense early_b sw_sense level vss sky130_fd_pr__nfet_05v0_nvt w=40 l=1 ad=12 as=12 pd=41 ps=41 ; native, trips near the level line
 
@@ -129,11 +129,11 @@ Cwire_early early_b vss 2f
 * The fall of early_b is coupled into a PMOS that a diode replica holds just
 * below conduction, so request rises at once at any vdda.
 xdiode_boost boost_ref boost_ref vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5 ; as wide as xboost
-xsink_boost boost_ref vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; 0.5 uA
+xsink_boost boost_ref vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; 0.25 uA
 xcap_boost boost_ref vdda sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 0.2 pF to vdda, so the rest point follows vdda's ripple
 xres_boost boost_ref boost_gate vss sky130_fd_pr__res_high_po_0p35 l=100 ; about 100 kohm, holds the kick for a few ns
 xcouple_boost early_b boost_gate sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; about 30 fF, small beside early_b and the level line
-xboost request boost_gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5 ; 0.5 uA at rest, held off by xrequest_n
+xboost request boost_gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5 ; 0.25 uA at rest, held off by xrequest_n
 
 * WINDOW
 xgate_on_p gate_on gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9 ; strong side, trips near vdda - 1.0 V
@@ -146,6 +146,16 @@ xarmed_b_p armed_b armed vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3
 xarmed_b_n armed_b armed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 xready_b_p ready_b ready vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 xready_b_n ready_b ready vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+
+* The restore stays on for a few ns after armed rises. MN's turn-on arms MP
+* about 2 ns after sw falls, and below about 2 V at ss_cold early_b had not
+* reached the request inverter's threshold by then, so request stayed high for
+* 30 ns, over the whole conduction of MN.
+xarmed_slow_p armed_slow armed vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; fast reset, the restore stops at once as MP turns on
+xarmed_slow_n armed_slow armed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; starved, sets the delay
+xcap_armed vss armed_slow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.6 as=0.6 pd=3 ps=3 ; delay capacitance
+xarmed_late_p armed_late armed_slow vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+xarmed_late_n armed_late armed_slow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 
 * The sense path is cut while ready is low. During the bias start-up the source
 * line runs far above its current, and the sense device, held on by sw_sense

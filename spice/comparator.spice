@@ -101,7 +101,7 @@ Cwire_trip trip vss 2f
 * LEVEL LINE
 xfollow vdda hold level vss sky130_fd_pr__nfet_05v0_nvt w=40 l=1 ad=12 as=12 pd=41 ps=41 ; matches the sense device
 xfollow_floor vdda vfloor level vss sky130_fd_pr__nfet_05v0_nvt w=40 l=1 ad=12 as=12 pd=41 ps=41 ; holds the trip above vfloor at the early end
-xsink_level level vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.5 as=1.5 pd=6 ps=6 ; 5 uA, twice the sense source, so the sense device wins at any vdda
+xsink_level level vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=7.5 l=1 ad=2.25 as=2.25 pd=8.5 ps=8.5 ; 7.5 uA, removes what each trip dumps into the line within a cycle
 xcap_level level vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; about 1.8 pF against the kick from sw_sense
 
 * FLOOR
@@ -119,7 +119,7 @@ xrestore_ready early_b ready restore_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l
 xsense early_b sw_sense level vss sky130_fd_pr__nfet_05v0_nvt w=40 l=1 ad=12 as=12 pd=41 ps=41 ; native, trips near the level line
 
 * output, high while sw_sense is above the trip
-xrequest_p request early_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=17 ps=17 ; drives the driver's set gate
+xrequest_p request early_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9 ; holds request, xboost gives the edge
 xrequest_n request early_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; weak side, raises the threshold
 Cwire_early early_b vss 2f
 

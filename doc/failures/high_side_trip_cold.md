@@ -74,9 +74,9 @@ Whole circuit:
 | steady, fixed EMF 1.91 V, ss_cold, 30 cycles | output in cycle 29 | 1.52 V | 2.85 V |
 | switching, ss_cold, 1.5 V peak, last 20 cycles | landing_p, sw_on_p, gp rises per cycle | | -0.15 to -0.18 ns, 0.07 V, 1 |
 | switching, tt, 1.5 V peak | landing_p, sw_on_p_v, gp_rises_per_cycle | +0.04 ns, 0.082 V, 1 | -0.04 ns, 0.083 V, 1 |
-| steady, tt, 1.5 V peak (nominal) | vcr, iq_ua | 1.849, 149.6 uA | 1.849, 154.8 uA |
+| steady, tt, 1.5 V peak (nominal) | vcr, iq_ua, sw_over_high_v | 1.849, 149.6 uA, 0.089 V | 1.849, 153.5 uA, 0.094 V |
 
-The steady row at tt was run before the stronger sink. The switching bench at ss_cold ended its
+The switching bench at ss_cold ended its
 EMF search 5.3% off the output current, because one search run held the disturbance described
 below, so its figures come from the waveform of the last 20 cycles, in which hold was still
 climbing from its early end (0.02 to 0.28 V).

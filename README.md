@@ -161,6 +161,13 @@ beside the IP, so the drawn core can still be compared with its schematic.
 | switching | `benches/switching.sp` | per switch the turn-off error, turn-on landing, excursions past the rail at turn-on and turn-off, late share, hold voltage, strong turn-offs, gate rises per cycle and quick turn-offs, the overshoot past each rail, idrv_ua, vin_peak, coil_peak_ma |
 | comparator_ramp | `benches/comparator_ramp.sp` | toff_n_ns, toff_p_ns |
 | clamp_iv | `benches/clamp_iv.sp` | leak_4v0_ua, hold_5v0_ma, trip_1ma_v |
+| comparator_offset | `benches/comparator_offset.sp` | trip_n_mv, trip_p_mv, the static trip of each turn-off detector with its offset asserted |
+| coldstart_peak | `benches/coldstart_peak.sp` | vout_max, peak_cycle and vin_end of a cold start at a fixed EMF into 5 kohm |
+
+The coldstart_peak bench needs no EMF search. At 5 kohm the coil's drop is under 10 mV, so it
+drives the EMF at 1.05 times the fundamental of a square wave of the asked peak, which keeps the
+input peak on the high side. The highest output came within 0.1% of its maximum by cycle 41 to 66
+at the three corners, so the bench runs 120 cycles.
 
 The steady and coldstart benches start near the steady state, with the output at 1.78 times
 the asked peak, the flying capacitor at half of that and the tuning capacitor at -0.8 times the

@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all steady coldstart passive bias_start comparator switching switching-range passive-held clamp setup test measure-test signoff pending clean
+.PHONY: all layout steady coldstart passive bias_start comparator switching switching-range passive-held clamp setup test measure-test signoff pending clean
 
 all: steady
 
@@ -49,6 +49,14 @@ clamp: $(PYTHON)
 comparator: $(PYTHON)
 	$(SIGNOFF) sim signoff/easvdr.toml comparator_ramp --corner tt
 	$(SIGNOFF) sim signoff/easvdr.toml comparator_ramp --corner ss_cold
+
+# LAYOUT
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/easvdr_core.tcl < /dev/null
+	$(PYTHON_EXE) layout/layout_png.py build/layout/easvdr_core.gds doc/layout.png
 
 # TESTS
 measure-test: $(PYTHON)

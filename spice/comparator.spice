@@ -82,9 +82,6 @@ xenable_p enable enable_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.
 xenable_n enable enable_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; as xenable_b_pa
 xgate_low_p gate_low gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; weak, trips near MN's threshold
 xgate_low_n gate_low gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5 ; fast fall, closes the window at the gate
-
-Cwire_early early vss 2f
-Cwire_trip trip vss 2f
 .ends comparator_n_on
 
 
@@ -120,7 +117,6 @@ xsense early_b sw_sense level vss sky130_fd_pr__nfet_05v0_nvt w=40 l=1 ad=12 as=
 * output, high while sw_sense is above the trip
 xrequest_p request early_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.8 as=4.8 pd=17 ps=17 ; drives the driver's set gate
 xrequest_n request early_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; weak side, raises the threshold
-Cwire_early early_b vss 2f
 
 * WINDOW
 xgate_on_p gate_on gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9 ; strong side, trips near vdda - 1.0 V
@@ -215,10 +211,6 @@ xcond_pa cond_mid on_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 a
 xcond_pb cond z cond_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=5 ps=5 ; series pair of the NOR
 xcond_na cond z vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.4 as=2.4 pd=9 ps=9 ; strong, low threshold, a small rise of z turns MN off
 xcond_nb cond on_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; small NOR input
-
-Cwire_x x vss 3f
-Cwire_y y vss 3f
-Cwire_z z vss 3f
 .ends comparator_n_off
 
 
@@ -278,8 +270,4 @@ xcond_pa cond_mid z_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 a
 xcond_pb cond on_b cond_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; series pair of the NOR
 xcond_na cond z_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; fast fall of cond
 xcond_nb cond on_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small NOR input
-
-Cwire_x x vss 3f
-Cwire_y y vss 3f
-Cwire_z z vss 3f
 .ends comparator_p_off

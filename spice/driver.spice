@@ -152,8 +152,6 @@ xfinal_n gn pull_down vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.6 as=
 * state, taken at the gate itself
 xstate_b gn gn_b vdrv vss driver_inverter
 xstate gn_b state vdrv vss driver_inverter
-
-Cwire_gn gn vss 20f
 .ends driver_n
 
 
@@ -175,6 +173,4 @@ xfinal_n gp pull_down vss vss sky130_fd_pr__nfet_g5v0d10v5 w=130 l=0.5 nf=13 ad=
 
 * state, taken at the gate itself, high while MP is on
 xstate gp state vdrv vss driver_inverter
-
-Cwire_gp gp vss 40f
 .ends driver_p

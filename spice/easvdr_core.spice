@@ -21,11 +21,4 @@ xdriver_p request_p cond_p on_n ready vdrv vss gp on_p offset_p armed_p driver_p
 * switches and start-up
 xpower sw vout pgnd gn gp power_stage
 xstartup sw vout pgnd vdda vss startup
-
-* estimated wiring, removed once drawn
-Cwire_gn gn vss 40f
-Cwire_gp gp vss 80f
-Cwire_request_n request_n vss 5f
-Cwire_request_p request_p vss 5f
-
 .ends easvdr_core

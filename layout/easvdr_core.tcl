@@ -689,7 +689,7 @@ set tracks {
     {power_n pgnd 20 2 4.15 37.935}
     {power_n sw 22.4 2 7.795 63.525}
     {power_n gn 24 0.4 32.285 171.35}
-    {power_n vout 25.6 2 39.425 61.545}
+    {power_n vout 25.6 2 38.15 65.85}
 
     {power_p vout 41.5 2 6.65 86.705}
     {power_p sw 43.9 2 7.795 87.495}
@@ -697,41 +697,41 @@ set tracks {
 
     {driver_n_n vss 62.1 0.4 6.65 178.045}
     {driver_n_n xdriver_n.xcontrol.ready_b 62.9 0.4 7.795 59.095}
-    {driver_n_n ready 63.7 0.4 9.375 47.85}
-    {driver_n_n xdriver_n.xcontrol.set_b 64.5 0.4 10.375 17.815}
+    {driver_n_n ready 63.7 0.4 9.375 54.85}
+    {driver_n_n xdriver_n.xcontrol.set_b 64.5 0.4 10.375 78.35}
     {driver_n_n on_p 65.3 0.4 11.955 61.85}
-    {driver_n_n xdriver_n.xcontrol.set 66.1 0.4 15.535 25.555}
-    {driver_n_n armed_n 66.9 0.4 18.115 28.35}
+    {driver_n_n xdriver_n.xcontrol.set 66.1 0.4 15.535 140.85}
+    {driver_n_n armed_n 66.9 0.4 18.115 28.135}
     {driver_n_n on_n 67.7 0.4 19.695 177.255}
-    {driver_n_n xdriver_n.xcontrol.armed_b 68.5 0.4 22.275 30.715}
+    {driver_n_n xdriver_n.xcontrol.armed_b 68.5 0.4 9.15 30.715}
     {driver_n_n xdriver_n.xcontrol.enable 69.3 0.4 28.435 161.775}
-    {driver_n_n xdriver_n.xcontrol.go_b 70.1 0.4 36.175 50.85}
+    {driver_n_n xdriver_n.xcontrol.go_b 70.1 0.4 36.175 93.85}
     {driver_n_n xdriver_n.xcontrol.xgo_b.mid 70.9 0.4 36.965 39.455}
     {driver_n_n request_n 71.7 0.4 37.755 157.615}
     {driver_n_n xdriver_n.xcontrol.hold 72.5 0.4 41.335 153.455}
     {driver_n_n xdriver_n.xcontrol.xhold.mid 73.3 0.4 42.125 44.615}
-    {driver_n_n xdriver_n.xcontrol.hold_reset 74.1 0.4 45.495 55.35}
+    {driver_n_n xdriver_n.xcontrol.hold_reset 74.1 0.4 45.495 94.85}
     {driver_n_n xdriver_n.xcontrol.xhold_reset.mid 74.9 0.4 47.285 49.775}
-    {driver_n_n xdriver_n.xcontrol.stop_all_b 75.7 0.4 50.655 67.835}
-    {driver_n_n xdriver_n.xcontrol.xstop_all.ab_b 76.5 0.4 51.655 64.85}
-    {driver_n_n xdriver_n.xcontrol.stop 77.3 0.4 53.235 119.85}
-    {driver_n_n xdriver_n.xcontrol.stop_late 78.1 0.4 55.815 141.765}
-    {driver_n_n xdriver_n.xcontrol.xstop_all.cd_b 78.9 0.4 56.815 68.85}
-    {driver_n_n xdriver_n.xcontrol.stop_all 79.7 0.4 61.975 76.35}
+    {driver_n_n xdriver_n.xcontrol.stop_all_b 75.7 0.4 50.655 143.85}
+    {driver_n_n xdriver_n.xcontrol.xstop_all.ab_b 76.5 0.4 51.655 79.35}
+    {driver_n_n xdriver_n.xcontrol.stop 77.3 0.4 53.235 151.35}
+    {driver_n_n xdriver_n.xcontrol.stop_late 78.1 0.4 55.815 152.35}
+    {driver_n_n xdriver_n.xcontrol.xstop_all.cd_b 78.9 0.4 56.815 80.35}
+    {driver_n_n xdriver_n.xcontrol.stop_all 79.7 0.4 61.975 96.85}
     {driver_n_n xdriver_n.xcontrol.xstop_all.xy.mid 80.5 0.4 62.765 65.255}
-    {driver_n_n xdriver_n.xcontrol.hold_b 81.3 0.4 69.715 88.35}
-    {driver_n_n xdriver_n.xcontrol.xsettled.slow 82.1 0.4 72.295 83.535}
+    {driver_n_n xdriver_n.xcontrol.hold_b 81.3 0.4 69.715 153.35}
+    {driver_n_n xdriver_n.xcontrol.xsettled.slow 82.1 0.4 72.295 107.35}
     {driver_n_n cond_n 82.9 0.4 74.175 146.715}
-    {driver_n_n xdriver_n.xcontrol.settled 83.7 0.4 81.255 92.85}
+    {driver_n_n xdriver_n.xcontrol.settled 83.7 0.4 81.255 154.35}
     {driver_n_n xdriver_n.xcontrol.crossed 84.5 0.4 83.835 112.255}
     {driver_n_n xdriver_n.xcontrol.crossed_b 85.3 0.4 87.995 150.085}
-    {driver_n_n xdriver_n.xcontrol.xoffset.slow 86.1 0.4 94.155 107.35}
-    {driver_n_n offset_n 86.9 0.4 94.15 105.515}
+    {driver_n_n xdriver_n.xcontrol.xoffset.slow 86.1 0.4 94.155 108.35}
+    {driver_n_n offset_n 86.9 0.4 104.815 155.35}
     {driver_n_n xdriver_n.xcontrol.cond_b 87.7 0.4 107.395 140.765}
     {driver_n_n xdriver_n.xcontrol.stop_b 88.5 0.4 109.975 117.415}
     {driver_n_n xdriver_n.xcontrol.xstop_b.mid 89.3 0.4 110.765 113.255}
     {driver_n_n xdriver_n.xcontrol.xtimer.slow 90.1 0.4 117.715 130.655}
-    {driver_n_n xdriver_n.xcontrol.timer 90.9 0.4 127.15 134.025}
+    {driver_n_n xdriver_n.xcontrol.timer 90.9 0.4 128.375 156.35}
     {driver_n_n xdriver_n.xcontrol.late_b 91.7 0.4 130.15 143.345}
     {driver_n_n xdriver_n.xcontrol.xlate_b.mid1 92.5 0.4 131.745 136.605}
     {driver_n_n xdriver_n.xcontrol.xlate_b.mid2 93.3 0.4 135.115 139.975}
@@ -740,99 +740,99 @@ set tracks {
     {driver_n_n xdriver_n.xcontrol.xdrive.set 95.7 0.4 154.545 160.195}
     {driver_n_n xdriver_n.stage1 96.5 0.4 162.075 169.515}
     {driver_n_n xdriver_n.pull_up_b 97.3 0.4 164.65 165.355}
-    {driver_n_n xdriver_n.pull_down 98.1 0.4 167.235 173.675}
+    {driver_n_n xdriver_n.pull_down 98.1 0.4 167.235 186.35}
     {driver_n_n gn 98.9 0.4 169.815 176.255}
     {driver_n_n xdriver_n.gn_b 99.7 0.4 173.975 179.85}
     {driver_n_n vdda 100.5 0.4 1.15 72.85}
 
     {driver_n_p vdrv 109.8 0.4 6.65 183.155}
     {driver_n_p xdriver_n.xcontrol.ready_b 110.6 0.4 7.795 70.945}
-    {driver_n_p ready 111.4 0.4 9.375 47.85}
+    {driver_n_p ready 111.4 0.4 9.375 54.85}
     {driver_n_p xdriver_n.xcontrol.xset_b.mid 112.2 0.4 10.375 15.235}
     {driver_n_p on_p 113 0.4 12.745 74.315}
-    {driver_n_p xdriver_n.xcontrol.set_b 113.8 0.4 13.65 19.395}
-    {driver_n_p xdriver_n.xcontrol.set 114.6 0.4 17.115 29.505}
+    {driver_n_p xdriver_n.xcontrol.set_b 113.8 0.4 13.745 78.35}
+    {driver_n_p xdriver_n.xcontrol.set 114.6 0.4 17.115 140.85}
     {driver_n_p xdriver_n.xcontrol.xarmed.mid 115.4 0.4 19.695 24.555}
     {driver_n_p on_n 116.2 0.4 22.065 182.365}
     {driver_n_p armed_n 117 0.4 23.065 32.875}
-    {driver_n_p xdriver_n.xcontrol.armed_b 117.8 0.4 25.435 37.035}
+    {driver_n_p xdriver_n.xcontrol.armed_b 117.8 0.4 9.15 37.035}
     {driver_n_p xdriver_n.xcontrol.xarmed_b.mid 118.6 0.4 26.435 31.295}
     {driver_n_p xdriver_n.xcontrol.xenable.mid1 119.4 0.4 33.175 40.405}
     {driver_n_p xdriver_n.xcontrol.xenable.mid2 120.2 0.4 37.335 44.565}
-    {driver_n_p xdriver_n.xcontrol.enable 121 0.4 41.15 158.985}
-    {driver_n_p xdriver_n.xcontrol.go_b 121.8 0.4 45.655 53.095}
+    {driver_n_p xdriver_n.xcontrol.enable 121 0.4 37.15 158.985}
+    {driver_n_p xdriver_n.xcontrol.go_b 121.8 0.4 45.655 93.85}
     {driver_n_p request_n 122.6 0.4 47.235 154.035}
     {driver_n_p xdriver_n.xcontrol.hold 123.4 0.4 50.815 149.085}
-    {driver_n_p xdriver_n.xcontrol.hold_reset 124.2 0.4 54.65 59.255}
-    {driver_n_p xdriver_n.xcontrol.stop_all_b 125 0.4 60.135 80.475}
+    {driver_n_p xdriver_n.xcontrol.hold_reset 124.2 0.4 54.975 94.85}
+    {driver_n_p xdriver_n.xcontrol.stop_all_b 125 0.4 60.135 143.85}
     {driver_n_p xdriver_n.xcontrol.xstop_all.xab.mid 125.8 0.4 61.135 65.995}
-    {driver_n_p xdriver_n.xcontrol.stop 126.6 0.4 63.505 119.85}
-    {driver_n_p xdriver_n.xcontrol.xstop_all.ab_b 127.4 0.4 64.15 76.895}
-    {driver_n_p xdriver_n.xcontrol.stop_late 128.2 0.4 66.875 134.85}
+    {driver_n_p xdriver_n.xcontrol.stop 126.6 0.4 63.505 151.35}
+    {driver_n_p xdriver_n.xcontrol.xstop_all.ab_b 127.4 0.4 64.505 79.35}
+    {driver_n_p xdriver_n.xcontrol.stop_late 128.2 0.4 66.875 152.35}
     {driver_n_p xdriver_n.xcontrol.xstop_all.xcd.mid 129 0.4 67.875 72.735}
-    {driver_n_p xdriver_n.xcontrol.xstop_all.cd_b 129.8 0.4 68.15 79.475}
-    {driver_n_p xdriver_n.xcontrol.stop_all 130.6 0.4 74.615 82.055}
-    {driver_n_p xdriver_n.xcontrol.hold_b 131.4 0.4 82.355 93.165}
-    {driver_n_p xdriver_n.xcontrol.xsettled.slow 132.2 0.4 82.65 89.795}
+    {driver_n_p xdriver_n.xcontrol.xstop_all.cd_b 129.8 0.4 71.245 80.35}
+    {driver_n_p xdriver_n.xcontrol.stop_all 130.6 0.4 74.615 96.85}
+    {driver_n_p xdriver_n.xcontrol.hold_b 131.4 0.4 82.355 153.35}
+    {driver_n_p xdriver_n.xcontrol.xsettled.slow 132.2 0.4 84.935 107.35}
     {driver_n_p cond_n 133 0.4 86.515 139.185}
-    {driver_n_p xdriver_n.xcontrol.settled 133.8 0.4 87.515 99.905}
+    {driver_n_p xdriver_n.xcontrol.settled 133.8 0.4 87.515 154.35}
     {driver_n_p xdriver_n.xcontrol.xcrossed.mid 134.6 0.4 90.095 94.955}
     {driver_n_p xdriver_n.xcontrol.crossed 135.4 0.4 93.465 113.595}
     {driver_n_p xdriver_n.xcontrol.crossed_b 136.2 0.4 95.835 144.135}
     {driver_n_p xdriver_n.xcontrol.xcrossed_b.mid 137 0.4 96.835 101.695}
     {driver_n_p xdriver_n.xcontrol.xoffset.slow 137.8 0.4 103.575 108.435}
-    {driver_n_p offset_n 138.6 0.4 94.15 106.855}
+    {driver_n_p offset_n 138.6 0.4 106.155 155.35}
     {driver_n_p xdriver_n.xcontrol.cond_b 139.4 0.4 108.735 131.655}
     {driver_n_p xdriver_n.xcontrol.stop_b 140.2 0.4 111.315 118.755}
     {driver_n_p xdriver_n.xcontrol.xtimer.slow 141 0.4 119.055 123.915}
-    {driver_n_p xdriver_n.xcontrol.timer 141.8 0.4 121.635 127.85}
+    {driver_n_p xdriver_n.xcontrol.timer 141.8 0.4 121.635 156.35}
     {driver_n_p xdriver_n.xcontrol.late_b 142.6 0.4 124.215 134.235}
     {driver_n_p xdriver_n.drive_b 143.4 0.4 134.535 161.565}
     {driver_n_p xdriver_n.xcontrol.xdrive.stop_mid 144.2 0.4 135.325 143.345}
     {driver_n_p xdriver_n.xcontrol.xdrive.mid 145 0.4 145.225 158.195}
     {driver_n_p xdriver_n.stage1 145.8 0.4 159.285 167.85}
     {driver_n_p xdriver_n.pull_up_b 146.6 0.4 161.865 178.785}
-    {driver_n_p xdriver_n.pull_down 147.4 0.4 165.235 168.85}
+    {driver_n_p xdriver_n.pull_down 147.4 0.4 165.235 186.35}
     {driver_n_p gn 148.2 0.4 167.815 181.365}
     {driver_n_p xdriver_n.gn_b 149 0.4 179.085 183.945}
 
     {driver_p_n vss 158.3 0.4 6.65 192.635}
     {driver_p_n xdriver_p.xcontrol.ready_b 159.1 0.4 7.795 59.095}
-    {driver_p_n ready 159.9 0.4 9.375 47.85}
-    {driver_p_n xdriver_p.xcontrol.set_b 160.7 0.4 10.375 18.35}
+    {driver_p_n ready 159.9 0.4 9.375 54.85}
+    {driver_p_n xdriver_p.xcontrol.set_b 160.7 0.4 10.375 81.35}
     {driver_p_n on_n 161.5 0.4 11.955 61.675}
-    {driver_p_n xdriver_p.xcontrol.set 162.3 0.4 15.535 25.555}
-    {driver_p_n armed_p 163.1 0.4 18.115 29.35}
+    {driver_p_n xdriver_p.xcontrol.set 162.3 0.4 15.535 157.35}
+    {driver_p_n armed_p 163.1 0.4 18.115 28.135}
     {driver_p_n on_p 163.9 0.4 19.695 191.845}
-    {driver_p_n xdriver_p.xcontrol.armed_b 164.7 0.4 22.275 30.715}
+    {driver_p_n xdriver_p.xcontrol.armed_b 164.7 0.4 22.275 66.85}
     {driver_p_n xdriver_p.xcontrol.enable 165.5 0.4 28.435 161.775}
-    {driver_p_n xdriver_p.xcontrol.go_b 166.3 0.4 36.175 51.85}
+    {driver_p_n xdriver_p.xcontrol.go_b 166.3 0.4 36.175 109.35}
     {driver_p_n xdriver_p.xcontrol.xgo_b.mid 167.1 0.4 36.965 39.455}
     {driver_p_n request_p 167.9 0.4 37.755 157.615}
     {driver_p_n xdriver_p.xcontrol.hold 168.7 0.4 41.335 153.455}
     {driver_p_n xdriver_p.xcontrol.xhold.mid 169.5 0.4 42.125 44.615}
-    {driver_p_n xdriver_p.xcontrol.hold_reset 170.3 0.4 45.495 54.35}
+    {driver_p_n xdriver_p.xcontrol.hold_reset 170.3 0.4 45.495 112.35}
     {driver_p_n xdriver_p.xcontrol.xhold_reset.mid 171.1 0.4 47.285 49.775}
-    {driver_p_n xdriver_p.xcontrol.stop_all_b 171.9 0.4 50.655 67.835}
-    {driver_p_n xdriver_p.xcontrol.xstop_all.ab_b 172.7 0.4 51.655 66.85}
-    {driver_p_n xdriver_p.xcontrol.stop 173.5 0.4 53.235 120.85}
-    {driver_p_n xdriver_p.xcontrol.stop_late 174.3 0.4 55.815 141.765}
-    {driver_p_n xdriver_p.xcontrol.xstop_all.cd_b 175.1 0.4 56.815 67.85}
-    {driver_p_n xdriver_p.xcontrol.stop_all 175.9 0.4 61.975 77.35}
+    {driver_p_n xdriver_p.xcontrol.stop_all_b 171.9 0.4 50.655 160.35}
+    {driver_p_n xdriver_p.xcontrol.xstop_all.ab_b 172.7 0.4 51.655 82.35}
+    {driver_p_n xdriver_p.xcontrol.stop 173.5 0.4 53.235 161.35}
+    {driver_p_n xdriver_p.xcontrol.stop_late 174.3 0.4 55.815 163.85}
+    {driver_p_n xdriver_p.xcontrol.xstop_all.cd_b 175.1 0.4 56.815 83.35}
+    {driver_p_n xdriver_p.xcontrol.stop_all 175.9 0.4 61.975 119.85}
     {driver_p_n xdriver_p.xcontrol.xstop_all.xy.mid 176.7 0.4 62.765 65.255}
-    {driver_p_n xdriver_p.xcontrol.hold_b 177.5 0.4 69.715 86.115}
-    {driver_p_n xdriver_p.xcontrol.xsettled.slow 178.3 0.4 72.295 84.35}
+    {driver_p_n xdriver_p.xcontrol.hold_b 177.5 0.4 69.715 168.85}
+    {driver_p_n xdriver_p.xcontrol.xsettled.slow 178.3 0.4 72.295 120.85}
     {driver_p_n cond_p 179.1 0.4 74.175 146.715}
-    {driver_p_n xdriver_p.xcontrol.settled 179.9 0.4 81.255 93.85}
+    {driver_p_n xdriver_p.xcontrol.settled 179.9 0.4 81.255 169.85}
     {driver_p_n xdriver_p.xcontrol.crossed 180.7 0.4 83.835 112.255}
     {driver_p_n xdriver_p.xcontrol.crossed_b 181.5 0.4 87.995 150.085}
-    {driver_p_n xdriver_p.xcontrol.xoffset.slow 182.3 0.4 94.155 108.35}
-    {driver_p_n offset_p 183.1 0.4 104.815 138.85}
+    {driver_p_n xdriver_p.xcontrol.xoffset.slow 182.3 0.4 94.155 121.85}
+    {driver_p_n offset_p 183.1 0.4 104.815 187.35}
     {driver_p_n xdriver_p.xcontrol.cond_b 183.9 0.4 107.395 140.765}
-    {driver_p_n xdriver_p.xcontrol.stop_b 184.7 0.4 109.975 117.415}
+    {driver_p_n xdriver_p.xcontrol.stop_b 184.7 0.4 109.975 122.85}
     {driver_p_n xdriver_p.xcontrol.xstop_b.mid 185.5 0.4 110.765 113.255}
     {driver_p_n xdriver_p.xcontrol.xtimer.slow 186.3 0.4 117.715 130.655}
-    {driver_p_n xdriver_p.xcontrol.timer 187.1 0.4 126.15 134.025}
+    {driver_p_n xdriver_p.xcontrol.timer 187.1 0.4 128.375 173.85}
     {driver_p_n xdriver_p.xcontrol.late_b 187.9 0.4 130.955 143.345}
     {driver_p_n xdriver_p.xcontrol.xlate_b.mid1 188.7 0.4 131.745 136.605}
     {driver_p_n xdriver_p.xcontrol.xlate_b.mid2 189.5 0.4 135.115 139.975}
@@ -845,45 +845,45 @@ set tracks {
 
     {driver_p_p vdrv 203.6 0.4 6.65 183.525}
     {driver_p_p xdriver_p.xcontrol.ready_b 204.4 0.4 7.795 70.945}
-    {driver_p_p ready 205.2 0.4 9.375 47.85}
+    {driver_p_p ready 205.2 0.4 9.375 54.85}
     {driver_p_p xdriver_p.xcontrol.xset_b.mid 206 0.4 10.375 15.235}
     {driver_p_p on_n 206.8 0.4 12.745 74.315}
-    {driver_p_p xdriver_p.xcontrol.set_b 207.6 0.4 13.745 19.395}
-    {driver_p_p xdriver_p.xcontrol.set 208.4 0.4 17.115 29.505}
+    {driver_p_p xdriver_p.xcontrol.set_b 207.6 0.4 13.745 81.35}
+    {driver_p_p xdriver_p.xcontrol.set 208.4 0.4 17.115 157.35}
     {driver_p_p xdriver_p.xcontrol.xarmed.mid 209.2 0.4 19.695 24.555}
     {driver_p_p on_p 210 0.4 22.065 182.735}
-    {driver_p_p armed_p 210.8 0.4 23.065 32.875}
-    {driver_p_p xdriver_p.xcontrol.armed_b 211.6 0.4 23.15 37.035}
+    {driver_p_p armed_p 210.8 0.4 22.15 32.875}
+    {driver_p_p xdriver_p.xcontrol.armed_b 211.6 0.4 25.435 66.85}
     {driver_p_p xdriver_p.xcontrol.xarmed_b.mid 212.4 0.4 26.435 31.295}
     {driver_p_p xdriver_p.xcontrol.xenable.mid1 213.2 0.4 33.175 40.405}
     {driver_p_p xdriver_p.xcontrol.xenable.mid2 214 0.4 37.335 44.565}
-    {driver_p_p xdriver_p.xcontrol.enable 214.8 0.4 40.15 158.985}
-    {driver_p_p xdriver_p.xcontrol.go_b 215.6 0.4 45.655 53.095}
+    {driver_p_p xdriver_p.xcontrol.enable 214.8 0.4 41.495 158.985}
+    {driver_p_p xdriver_p.xcontrol.go_b 215.6 0.4 45.655 109.35}
     {driver_p_p request_p 216.4 0.4 47.235 154.035}
     {driver_p_p xdriver_p.xcontrol.hold 217.2 0.4 50.815 149.085}
-    {driver_p_p xdriver_p.xcontrol.hold_reset 218 0.4 53.65 59.255}
-    {driver_p_p xdriver_p.xcontrol.stop_all_b 218.8 0.4 60.135 80.475}
+    {driver_p_p xdriver_p.xcontrol.hold_reset 218 0.4 54.975 112.35}
+    {driver_p_p xdriver_p.xcontrol.stop_all_b 218.8 0.4 60.135 160.35}
     {driver_p_p xdriver_p.xcontrol.xstop_all.xab.mid 219.6 0.4 61.135 65.995}
-    {driver_p_p xdriver_p.xcontrol.stop 220.4 0.4 63.505 120.85}
-    {driver_p_p xdriver_p.xcontrol.xstop_all.ab_b 221.2 0.4 64.505 76.895}
-    {driver_p_p xdriver_p.xcontrol.stop_late 222 0.4 66.875 135.85}
+    {driver_p_p xdriver_p.xcontrol.stop 220.4 0.4 63.505 161.35}
+    {driver_p_p xdriver_p.xcontrol.xstop_all.ab_b 221.2 0.4 64.505 82.35}
+    {driver_p_p xdriver_p.xcontrol.stop_late 222 0.4 66.875 163.85}
     {driver_p_p xdriver_p.xcontrol.xstop_all.xcd.mid 222.8 0.4 67.875 72.735}
-    {driver_p_p xdriver_p.xcontrol.xstop_all.cd_b 223.6 0.4 67.15 79.475}
-    {driver_p_p xdriver_p.xcontrol.stop_all 224.4 0.4 74.615 82.055}
-    {driver_p_p xdriver_p.xcontrol.hold_b 225.2 0.4 81.65 93.165}
-    {driver_p_p xdriver_p.xcontrol.xsettled.slow 226 0.4 83.65 89.795}
+    {driver_p_p xdriver_p.xcontrol.xstop_all.cd_b 223.6 0.4 71.245 83.35}
+    {driver_p_p xdriver_p.xcontrol.stop_all 224.4 0.4 74.615 119.85}
+    {driver_p_p xdriver_p.xcontrol.hold_b 225.2 0.4 82.355 168.85}
+    {driver_p_p xdriver_p.xcontrol.xsettled.slow 226 0.4 84.935 120.85}
     {driver_p_p cond_p 226.8 0.4 86.515 139.185}
-    {driver_p_p xdriver_p.xcontrol.settled 227.6 0.4 87.515 99.905}
+    {driver_p_p xdriver_p.xcontrol.settled 227.6 0.4 87.515 169.85}
     {driver_p_p xdriver_p.xcontrol.xcrossed.mid 228.4 0.4 90.095 94.955}
     {driver_p_p xdriver_p.xcontrol.crossed 229.2 0.4 93.465 113.595}
     {driver_p_p xdriver_p.xcontrol.crossed_b 230 0.4 95.835 144.135}
     {driver_p_p xdriver_p.xcontrol.xcrossed_b.mid 230.8 0.4 96.835 101.695}
-    {driver_p_p xdriver_p.xcontrol.xoffset.slow 231.6 0.4 103.575 108.435}
-    {driver_p_p offset_p 232.4 0.4 106.155 138.85}
+    {driver_p_p xdriver_p.xcontrol.xoffset.slow 231.6 0.4 103.575 121.85}
+    {driver_p_p offset_p 232.4 0.4 106.155 187.35}
     {driver_p_p xdriver_p.xcontrol.cond_b 233.2 0.4 108.735 131.655}
-    {driver_p_p xdriver_p.xcontrol.stop_b 234 0.4 111.315 118.755}
-    {driver_p_p xdriver_p.xcontrol.xtimer.slow 234.8 0.4 119.055 123.915}
-    {driver_p_p xdriver_p.xcontrol.timer 235.6 0.4 121.635 126.85}
+    {driver_p_p xdriver_p.xcontrol.stop_b 234 0.4 111.315 122.85}
+    {driver_p_p xdriver_p.xcontrol.xtimer.slow 234.8 0.4 119.055 126.85}
+    {driver_p_p xdriver_p.xcontrol.timer 235.6 0.4 121.635 173.85}
     {driver_p_p xdriver_p.xcontrol.late_b 236.4 0.4 124.215 134.235}
     {driver_p_p xdriver_p.drive_b 237.2 0.4 134.535 170.465}
     {driver_p_p xdriver_p.xcontrol.xdrive.stop_mid 238 0.4 135.325 143.345}
@@ -897,7 +897,7 @@ set tracks {
     {on_n_n_a xon_n.hold 252.1 0.4 109.855 128.85}
     {on_n_n_a xon_n.early 252.9 0.4 95.15 127.955}
     {on_n_n_a sw 254.5 2 43.15 131.325}
-    {on_n_n_a xon_n.high_b 256.1 0.4 129.045 139.85}
+    {on_n_n_a xon_n.high_b 256.1 0.4 129.045 188.35}
 
     {on_n_n_b vss 265.4 0.4 6.65 131.645}
     {on_n_n_b xon_n.ref 266.2 0.4 7.795 100.35}
@@ -905,19 +905,19 @@ set tracks {
     {on_n_n_b xon_n.trip 267.8 0.4 73.825 103.345}
     {on_n_n_b xon_n.enable_b 268.6 0.4 75.405 129.855}
     {on_n_n_b vdda 269.4 0.4 72.15 100.765}
-    {on_n_n_b xon_n.trip_b 270.2 0.4 101.065 121.85}
+    {on_n_n_b xon_n.trip_b 270.2 0.4 101.065 174.85}
     {on_n_n_b request_n 271 0.4 103.645 114.85}
-    {on_n_n_b xon_n.late_line 271.8 0.4 106.225 114.375}
+    {on_n_n_b xon_n.late_line 271.8 0.4 106.225 127.85}
     {on_n_n_b xon_n.late_drain 272.6 0.4 110.305 121.325}
     {on_n_n_b sw 274.2 2 43.15 122.115}
     {on_n_n_b xon_n.late_mid 275.8 0.4 114.675 118.745}
-    {on_n_n_b xon_n.gate_low 276.6 0.4 116.255 140.85}
-    {on_n_n_b xon_n.pump 277.4 0.4 117.255 136.85}
-    {on_n_n_b xon_n.enable 278.2 0.4 118.835 143.85}
-    {on_n_n_b xon_n.restore 279 0.4 119.835 152.35}
+    {on_n_n_b xon_n.gate_low 276.6 0.4 116.255 189.35}
+    {on_n_n_b xon_n.pump 277.4 0.4 117.255 175.85}
+    {on_n_n_b xon_n.enable 278.2 0.4 118.835 190.35}
+    {on_n_n_b xon_n.restore 279 0.4 119.835 191.35}
     {on_n_n_b xon_n.enable_mid 279.8 0.4 123.205 125.695}
-    {on_n_n_b armed_n 280.6 0.4 27.65 124.695}
-    {on_n_n_b ready 281.4 0.4 47.15 127.275}
+    {on_n_n_b armed_n 280.6 0.4 23.15 124.695}
+    {on_n_n_b ready 281.4 0.4 54.15 127.275}
     {on_n_n_b gn 282.2 0.4 131.735 171.35}
 
     {on_n_p vdda 291.5 0.4 6.65 145.135}
@@ -928,37 +928,37 @@ set tracks {
     {on_n_p xon_n.early_supply 295.5 0.4 50.775 66.135}
     {on_n_p xon_n.enable_b 296.3 0.4 67.015 142.845}
     {on_n_p vss 297.1 0.4 89.095 89.85}
-    {on_n_p xon_n.high_b 297.9 0.4 90.095 139.85}
+    {on_n_p xon_n.high_b 297.9 0.4 90.095 188.35}
     {on_n_p sw 299.5 2 43.15 92.375}
-    {on_n_p xon_n.restore 301.1 0.4 92.675 152.35}
-    {on_n_p armed_n 301.9 0.4 27.65 137.685}
+    {on_n_p xon_n.restore 301.1 0.4 92.675 191.35}
+    {on_n_p armed_n 301.9 0.4 23.15 137.685}
     {on_n_p xon_n.ref 302.7 0.4 97.835 100.905}
     {on_n_p xon_n.trip 303.5 0.4 100.65 113.385}
     {on_n_p xon_n.trip_supply 304.3 0.4 101.995 110.015}
-    {on_n_p xon_n.trip_gate 305.1 0.4 105.155 153.35}
-    {on_n_p xon_n.trip_b 305.9 0.4 111.105 121.85}
+    {on_n_p xon_n.trip_gate 305.1 0.4 105.155 192.35}
+    {on_n_p xon_n.trip_b 305.9 0.4 111.105 174.85}
     {on_n_p request_n 306.7 0.4 113.685 117.545}
-    {on_n_p xon_n.late_line 307.5 0.4 108.65 119.335}
-    {on_n_p xon_n.pump 308.3 0.4 124.715 136.85}
-    {on_n_p xon_n.enable 309.1 0.4 140.565 143.85}
-    {on_n_p xon_n.gate_low 309.9 0.4 140.15 143.845}
+    {on_n_p xon_n.late_line 307.5 0.4 118.635 127.85}
+    {on_n_p xon_n.pump 308.3 0.4 124.715 175.85}
+    {on_n_p xon_n.enable 309.1 0.4 140.565 190.35}
+    {on_n_p xon_n.gate_low 309.9 0.4 143.145 189.35}
     {on_n_p gn 310.7 0.4 145.225 171.35}
 
     {off_n_n+off_p_n vss 320 0.4 6.65 157.195}
     {off_n_n+off_p_n xoff_n.s 320.8 0.4 10.875 32.925}
     {off_n_n+off_p_n sw 322.4 2 12.165 43.85}
-    {off_n_n+off_p_n xoff_n.a 324 0.4 12.955 19.815}
-    {off_n_n+off_p_n xoff_n.on_b 324.8 0.4 23.195 57.145}
+    {off_n_n+off_p_n xoff_n.a 324 0.4 12.955 84.35}
+    {off_n_n+off_p_n xoff_n.on_b 324.8 0.4 23.195 85.35}
     {off_n_n+off_p_n on_n 325.6 0.4 24.775 33.715}
-    {off_n_n+off_p_n xoff_n.offset_b 326.4 0.4 25.775 38.35}
+    {off_n_n+off_p_n xoff_n.offset_b 326.4 0.4 25.775 194.35}
     {off_n_n+off_p_n xoff_n.offset_tail 327.2 0.4 26.565 29.055}
-    {off_n_n+off_p_n offset_n 328 0.4 27.355 94.85}
+    {off_n_n+off_p_n offset_n 328 0.4 27.355 155.35}
     {off_n_n+off_p_n ibp 328.8 0.4 30.435 133.475}
     {off_n_n+off_p_n xoff_n.x 329.6 0.4 31.435 46.035}
     {off_n_n+off_p_n xoff_n.park 330.4 0.4 35.305 37.795}
-    {off_n_n+off_p_n xoff_n.y 331.2 0.4 39.675 49.85}
+    {off_n_n+off_p_n xoff_n.y 331.2 0.4 39.675 86.35}
     {off_n_n+off_p_n vdda 332 0.4 44.045 72.85}
-    {off_n_n+off_p_n xoff_n.z 332.8 0.4 47.125 54.565}
+    {off_n_n+off_p_n xoff_n.z 332.8 0.4 47.125 134.85}
     {off_n_n+off_p_n cond_n 333.6 0.4 51.495 87.35}
     {off_n_n+off_p_n xoff_p.x 334.4 0.4 60.525 143.795}
     {off_n_n+off_p_n xoff_p.x_on 335.2 0.4 61.815 134.475}
@@ -966,12 +966,12 @@ set tracks {
     {off_n_n+off_p_n xoff_p.x_offset 336.8 0.4 64.895 137.055}
     {off_n_n+off_p_n xoff_p.on_b 337.6 0.4 85.165 157.985}
     {off_n_n+off_p_n on_p 338.4 0.4 61.15 149.745}
-    {off_n_n+off_p_n xoff_p.a 339.2 0.4 60.15 131.395}
-    {off_n_n+off_p_n offset_p 340 0.4 137.935 138.85}
+    {off_n_n+off_p_n xoff_p.a 339.2 0.4 87.65 131.395}
+    {off_n_n+off_p_n offset_p 340 0.4 137.935 187.35}
     {off_n_n+off_p_n xoff_p.y 340.8 0.4 138.935 146.375}
-    {off_n_n+off_p_n xoff_p.z 341.6 0.4 84.65 152.825}
+    {off_n_n+off_p_n xoff_p.z 341.6 0.4 92.15 152.825}
     {off_n_n+off_p_n xoff_p.z_on 342.4 0.4 144.885 148.955}
-    {off_n_n+off_p_n xoff_p.z_b 343.2 0.4 150.045 155.405}
+    {off_n_n+off_p_n xoff_p.z_b 343.2 0.4 150.045 176.85}
     {off_n_n+off_p_n cond_p 344 0.4 110.65 156.405}
 
     {off_n_p+off_p_p vdda 353.3 0.4 6.65 87.315}
@@ -979,93 +979,93 @@ set tracks {
     {off_n_p+off_p_p xoff_n.x_on 354.9 0.4 12.165 35.215}
     {off_n_p+off_p_p ibn 355.7 0.4 12.955 80.365}
     {off_n_p+off_p_p xoff_n.x_offset 356.5 0.4 15.245 40.875}
-    {off_n_p+off_p_p xoff_n.a 357.3 0.4 17.035 19.35}
-    {off_n_p+off_p_p xoff_n.on_b 358.1 0.4 29.355 50.195}
+    {off_n_p+off_p_p xoff_n.a 357.3 0.4 17.035 84.35}
+    {off_n_p+off_p_p xoff_n.on_b 358.1 0.4 29.355 85.35}
     {off_n_p+off_p_p on_n 358.9 0.4 30.935 33.35}
-    {off_n_p+off_p_p xoff_n.offset_b 359.7 0.4 31.935 42.455}
-    {off_n_p+off_p_p offset_n 360.5 0.4 33.515 94.85}
-    {off_n_p+off_p_p xoff_n.y 361.3 0.4 42.755 49.85}
-    {off_n_p+off_p_p xoff_n.z 362.1 0.4 45.335 52.85}
+    {off_n_p+off_p_p xoff_n.offset_b 359.7 0.4 31.935 194.35}
+    {off_n_p+off_p_p offset_n 360.5 0.4 33.515 155.35}
+    {off_n_p+off_p_p xoff_n.y 361.3 0.4 42.755 86.35}
+    {off_n_p+off_p_p xoff_n.z 362.1 0.4 45.335 134.85}
     {off_n_p+off_p_p xoff_n.cond_mid 362.9 0.4 47.915 51.985}
     {off_n_p+off_p_p cond_n 363.7 0.4 50.495 87.35}
-    {off_n_p+off_p_p xoff_p.on_b 364.5 0.4 53.075 90.685}
+    {off_n_p+off_p_p xoff_p.on_b 364.5 0.4 53.075 135.85}
     {off_n_p+off_p_p on_p 365.3 0.4 54.655 82.945}
-    {off_n_p+off_p_p xoff_p.a 366.1 0.4 55.655 60.85}
+    {off_n_p+off_p_p xoff_p.a 366.1 0.4 55.655 88.35}
     {off_n_p+off_p_p xoff_p.replica_s 366.9 0.4 58.235 62.305}
     {off_n_p+off_p_p xoff_p.m 367.7 0.4 60.815 69.85}
     {off_n_p+off_p_p vss 368.5 0.4 62.395 89.85}
     {off_n_p+off_p_p xoff_p.x 369.3 0.4 63.395 73.85}
-    {off_n_p+off_p_p xoff_p.s 370.1 0.4 12.65 66.465}
+    {off_n_p+off_p_p xoff_p.s 370.1 0.4 64.185 136.85}
     {off_n_p+off_p_p xoff_p.y 370.9 0.4 68.345 142.85}
-    {off_n_p+off_p_p xoff_p.z 371.7 0.4 74.505 85.525}
-    {off_n_p+off_p_p xoff_p.z_b 372.5 0.4 83.245 151.35}
+    {off_n_p+off_p_p xoff_p.z 371.7 0.4 74.505 92.85}
+    {off_n_p+off_p_p xoff_p.z_b 372.5 0.4 83.245 176.85}
     {off_n_p+off_p_p xoff_p.cond_mid 373.3 0.4 85.825 89.895}
     {off_n_p+off_p_p cond_p 374.1 0.4 88.405 111.35}
 
-    {sense_p sw_sense 382.4 0.4 6.65 15.815}
-    {sense_p xoff_p.s 383.2 0.4 7.795 13.35}
-    {sense_p xoff_p.a 384 0.4 11.745 60.85}
-    {sense_p xon_p.late_b 384.8 0.4 12.745 20.35}
-    {sense_p xon_p.armed_b 385.6 0.4 16.695 81.35}
+    {sense_p sw_sense 382.4 0.4 6.65 68.85}
+    {sense_p xoff_p.s 383.2 0.4 7.795 136.85}
+    {sense_p xoff_p.a 384 0.4 11.745 88.35}
+    {sense_p xon_p.late_b 384.8 0.4 12.745 137.85}
+    {sense_p xon_p.armed_b 385.6 0.4 16.695 178.85}
 
     {on_p_n+clamp_n vss 394.9 0.4 6.65 210.755}
     {on_p_n+clamp_n vdda 395.7 0.4 10.875 211.545}
     {on_p_n+clamp_n xon_p.level 396.5 0.4 12.165 56.355}
     {on_p_n+clamp_n xon_p.hold 397.3 0.4 16.825 111.585}
     {on_p_n+clamp_n xon_p.early_b 398.1 0.4 17.825 71.095}
-    {on_p_n+clamp_n sw_sense 398.9 0.4 14.65 45.325}
+    {on_p_n+clamp_n sw_sense 398.9 0.4 23.775 68.85}
     {on_p_n+clamp_n xon_p.vfloor 399.7 0.4 30.725 112.375}
     {on_p_n+clamp_n ibp 400.5 0.4 42.15 90.575}
-    {on_p_n+clamp_n request_p 401.3 0.4 58.15 69.515}
-    {on_p_n+clamp_n xon_p.gate_on 402.1 0.4 65.15 95.735}
+    {on_p_n+clamp_n request_p 401.3 0.4 67.15 69.515}
+    {on_p_n+clamp_n xon_p.gate_on 402.1 0.4 71.395 95.735}
     {on_p_n+clamp_n gp 402.9 0.4 76.475 177.85}
-    {on_p_n+clamp_n xon_p.gate_off 403.7 0.4 77.475 82.335}
-    {on_p_n+clamp_n xon_p.gate_late 404.5 0.4 9.65 80.755}
-    {on_p_n+clamp_n xon_p.armed_b 405.3 0.4 80.65 93.155}
-    {on_p_n+clamp_n armed_p 406.1 0.4 28.65 84.915}
-    {on_p_n+clamp_n xon_p.ready_b 406.9 0.4 85.215 137.85}
-    {on_p_n+clamp_n ready 407.7 0.4 47.15 87.495}
-    {on_p_n+clamp_n xon_p.late_gate 408.5 0.4 79.15 88.495}
-    {on_p_n+clamp_n xon_p.late_b 409.3 0.4 19.65 91.575}
-    {on_p_n+clamp_n xon_p.late_d 410.1 0.4 93.455 154.35}
-    {on_p_n+clamp_n xon_p.late_c 410.9 0.4 96.035 110.585}
+    {on_p_n+clamp_n xon_p.gate_off 403.7 0.4 77.475 180.85}
+    {on_p_n+clamp_n xon_p.gate_late 404.5 0.4 80.055 195.35}
+    {on_p_n+clamp_n xon_p.armed_b 405.3 0.4 82.635 178.85}
+    {on_p_n+clamp_n armed_p 406.1 0.4 22.15 84.915}
+    {on_p_n+clamp_n xon_p.ready_b 406.9 0.4 85.215 181.85}
+    {on_p_n+clamp_n ready 407.7 0.4 54.15 87.495}
+    {on_p_n+clamp_n xon_p.late_gate 408.5 0.4 87.795 138.85}
+    {on_p_n+clamp_n xon_p.late_b 409.3 0.4 90.875 137.85}
+    {on_p_n+clamp_n xon_p.late_d 410.1 0.4 93.455 196.35}
+    {on_p_n+clamp_n xon_p.late_c 410.9 0.4 96.035 139.85}
     {on_p_n+clamp_n xstartup.mirror 411.7 0.4 116.545 175.765}
     {on_p_n+clamp_n xstartup.degen 412.5 0.4 117.835 177.055}
     {on_p_n+clamp_n xstartup.sense 413.3 0.4 118.625 188.085}
     {on_p_n+clamp_n xstartup.string_mid 414.1 0.4 181.225 192.165}
     {on_p_n+clamp_n xstartup.cascode 414.9 0.4 185.305 191.375}
-    {on_p_n+clamp_n xstartup.trip 415.7 0.4 154.65 189.085}
+    {on_p_n+clamp_n xstartup.trip 415.7 0.4 188.385 197.35}
     {on_p_n+clamp_n xstartup.shunt_gate 416.5 0.4 192.465 212.335}
 
     {on_p_p+clamp_p vdda 425.8 0.4 6.65 138.495}
-    {on_p_p+clamp_p xon_p.vfloor 426.6 0.4 7.795 59.85}
+    {on_p_p+clamp_p xon_p.vfloor 426.6 0.4 7.795 76.35}
     {on_p_p+clamp_p ibn 427.4 0.4 13.875 86.725}
     {on_p_p+clamp_p xon_p.early_top 428.2 0.4 14.875 48.815}
     {on_p_p+clamp_p vss 429 0.4 46.325 89.85}
-    {on_p_p+clamp_p xon_p.early_b 429.8 0.4 46.15 59.715}
-    {on_p_p+clamp_p xon_p.gate_on 430.6 0.4 48.905 65.85}
+    {on_p_p+clamp_p xon_p.early_b 429.8 0.4 47.325 59.715}
+    {on_p_p+clamp_p xon_p.gate_on 430.6 0.4 48.905 77.35}
     {on_p_p+clamp_p xon_p.restore_mid 431.4 0.4 49.905 53.975}
-    {on_p_p+clamp_p sw_sense 432.2 0.4 14.65 52.185}
-    {on_p_p+clamp_p armed_p 433 0.4 28.65 70.825}
-    {on_p_p+clamp_p request_p 433.8 0.4 55.065 58.925}
+    {on_p_p+clamp_p sw_sense 432.2 0.4 51.485 68.85}
+    {on_p_p+clamp_p armed_p 433 0.4 22.15 70.825}
+    {on_p_p+clamp_p request_p 433.8 0.4 55.065 67.85}
     {on_p_p+clamp_p gp 434.6 0.4 62.385 177.85}
-    {on_p_p+clamp_p xon_p.gate_off 435.4 0.4 63.385 78.35}
-    {on_p_p+clamp_p xon_p.gate_late 436.2 0.4 9.65 82.645}
-    {on_p_p+clamp_p xon_p.armed_b 437 0.4 68.545 81.35}
-    {on_p_p+clamp_p xon_p.ready_b 437.8 0.4 71.125 137.85}
-    {on_p_p+clamp_p ready 438.6 0.4 47.15 73.405}
-    {on_p_p+clamp_p xon_p.late_gate 439.4 0.4 73.705 80.065}
-    {on_p_p+clamp_p xon_p.late_d 440.2 0.4 77.785 154.35}
-    {on_p_p+clamp_p xon_p.late_b 441 0.4 19.65 79.275}
-    {on_p_p+clamp_p xon_p.late_c 441.8 0.4 80.365 97.35}
+    {on_p_p+clamp_p xon_p.gate_off 435.4 0.4 63.385 180.85}
+    {on_p_p+clamp_p xon_p.gate_late 436.2 0.4 65.965 195.35}
+    {on_p_p+clamp_p xon_p.armed_b 437 0.4 68.545 178.85}
+    {on_p_p+clamp_p xon_p.ready_b 437.8 0.4 71.125 181.85}
+    {on_p_p+clamp_p ready 438.6 0.4 54.15 73.405}
+    {on_p_p+clamp_p xon_p.late_gate 439.4 0.4 73.705 138.85}
+    {on_p_p+clamp_p xon_p.late_d 440.2 0.4 77.785 196.35}
+    {on_p_p+clamp_p xon_p.late_b 441 0.4 78.575 137.85}
+    {on_p_p+clamp_p xon_p.late_c 441.8 0.4 80.365 139.85}
     {on_p_p+clamp_p xon_p.hold 442.6 0.4 82.945 106.35}
-    {on_p_p+clamp_p xstartup.string_top 443.4 0.4 87.025 156.35}
+    {on_p_p+clamp_p xstartup.string_top 443.4 0.4 87.025 198.35}
     {on_p_p+clamp_p xstartup.mirror 444.2 0.4 101.105 141.85}
-    {on_p_p+clamp_p xstartup.trip 445 0.4 107.185 155.35}
+    {on_p_p+clamp_p xstartup.trip 445 0.4 107.185 197.35}
     {on_p_p+clamp_p xstartup.shunt_gate 445.8 0.4 113.265 193.35}
     {on_p_p+clamp_p xstartup.sense 446.6 0.4 138.585 150.35}
 
-    {resistors xstartup.string_top 504.06 0.4 8.65 156.35}
+    {resistors xstartup.string_top 504.06 0.4 8.65 198.35}
     {resistors xstartup.string_mid 504.86 0.4 146.65 185.35}
     {resistors xstartup.degen 505.66 0.4 148.65 151.35}
     {resistors vss 506.46 0.4 31.11 202.35}
@@ -1074,88 +1074,64 @@ set tracks {
     {resistors xoff_p.x 508.86 0.4 73.15 211.35}
     {resistors xoff_p.y 509.66 0.4 142.15 213.35}
     {resistors xoff_n.x 510.46 0.4 34.65 217.35}
-    {resistors xoff_n.y 511.26 0.4 49.15 216.35}
+    {resistors xoff_n.y 511.26 0.4 85.65 216.35}
     {resistors xon_n.early 512.06 0.4 11.35 95.85}
-    {resistors xon_n.late_line 512.86 0.4 24.71 109.35}
-    {resistors xoff_n.a 513.66 0.4 18.65 45.27}
+    {resistors xon_n.late_line 512.86 0.4 24.71 127.85}
+    {resistors xoff_n.a 513.66 0.4 44.57 84.35}
     {resistors xon_p.level 514.46 0.4 35.65 75.13}
-    {resistors xon_p.vfloor 515.26 0.4 59.15 104.99}
-    {resistors xon_p.late_gate 516.06 0.4 79.15 125.35}
+    {resistors xon_p.vfloor 515.26 0.4 75.65 104.99}
+    {resistors xon_p.late_gate 516.06 0.4 124.65 138.85}
     {resistors vdda 516.86 0.4 72.15 183.97}
     {resistors xon_p.hold 517.66 0.4 105.65 146.71}
-    {resistors xoff_p.a 518.46 0.4 60.15 172.57}
+    {resistors xoff_p.a 518.46 0.4 87.65 172.57}
 }
 
 # TRUNKS: net x y0 y1
 set trunks {
-    {xon_p.gate_late 10 404.5 436.2}
-    {xoff_p.s 13 370.1 383.2}
-    {xdriver_n.xcontrol.set_b 14 64.5 113.8}
-    {sw_sense 15 382.4 432.2}
-    {xdriver_p.xcontrol.set_b 18 160.7 207.6}
-    {xoff_n.a 19 324 513.66}
-    {xon_p.late_b 20 384.8 441}
-    {xdriver_p.xcontrol.set 21.5 162.3 208.4}
-    {xdriver_n.xcontrol.set 22.5 66.1 114.6}
-    {xdriver_p.xcontrol.armed_b 23.5 164.7 211.6}
-    {xdriver_n.xcontrol.armed_b 27 68.5 117.8}
-    {armed_n 28 66.9 301.9}
-    {armed_p 29 163.1 433}
-    {xdriver_n.xcontrol.ready_b 30 62.9 110.6}
+    {xdriver_p.xcontrol.ready_b 8.5 159.1 204.4}
+    {xdriver_n.xcontrol.armed_b 9.5 68.5 117.8}
+    {xdriver_n.xcontrol.ready_b 15 62.9 110.6}
+    {armed_p 22.5 163.1 433}
+    {armed_n 23.5 66.9 301.9}
     {on_n 33 67.7 358.9}
     {ibn 34 292.3 427.4}
     {xoff_n.x 35 329.6 510.46}
     {xon_p.level 36 396.5 514.46}
-    {xdriver_p.xcontrol.ready_b 37 159.1 204.4}
-    {xoff_n.offset_b 38 326.4 359.7}
-    {xoff_n.on_b 39 324.8 358.1}
-    {xdriver_p.xcontrol.enable 40.5 165.5 214.8}
-    {xdriver_n.xcontrol.enable 41.5 69.3 121}
+    {xdriver_n.xcontrol.enable 37.5 69.3 121}
     {ibp 42.5 251.3 400.5}
     {sw 43.5 22.4 322.4}
-    {xon_p.early_b 46.5 398.1 429.8}
-    {ready 47.5 63.7 438.6}
     {vout 48.5 25.6 41.5}
-    {xoff_n.y 49.5 331.2 511.26}
-    {xdriver_n.xcontrol.go_b 50.5 70.1 121.8}
-    {xdriver_p.xcontrol.go_b 51.5 166.3 215.6}
-    {xoff_n.z 52.5 332.8 362.1}
-    {xdriver_p.xcontrol.hold_reset 54 170.3 218}
-    {xdriver_n.xcontrol.hold_reset 55 74.1 124.2}
-    {request_p 58.5 167.9 433.8}
-    {xon_p.vfloor 59.5 399.7 515.26}
-    {xoff_p.a 60.5 339.2 518.46}
+    {xon_p.early_b 49.5 398.1 429.8}
+    {ready 54.5 63.7 438.6}
+    {xdriver_p.xcontrol.enable 60.5 165.5 214.8}
     {on_p 61.5 65.3 365.3}
-    {xdriver_p.xcontrol.stop_all_b 62.5 171.9 218.8}
-    {xdriver_n.xcontrol.stop_all_b 63.5 75.7 125}
-    {xdriver_n.xcontrol.xstop_all.ab_b 64.5 76.5 127.4}
-    {xon_p.gate_on 65.5 402.1 430.6}
-    {xdriver_p.xcontrol.xstop_all.ab_b 66.5 172.7 221.2}
-    {xdriver_p.xcontrol.xstop_all.cd_b 67.5 175.1 223.6}
-    {xdriver_n.xcontrol.xstop_all.cd_b 68.5 78.9 129.8}
+    {xdriver_p.xcontrol.armed_b 66.5 164.7 211.6}
+    {request_p 67.5 167.9 433.8}
+    {sw_sense 68.5 382.4 432.2}
     {xoff_p.m 69.5 336 367.7}
     {xdriver_p.xcontrol.hold 70.5 168.7 217.2}
     {xdriver_n.xcontrol.hold 71.5 72.5 123.4}
     {vdda 72.5 100.5 516.86}
     {xoff_p.x 73.5 334.4 508.86}
-    {xdriver_n.xcontrol.stop_all 76 79.7 130.6}
-    {xdriver_p.xcontrol.stop_all 77 175.9 224.4}
-    {xon_p.gate_off 78 403.7 435.4}
-    {xon_p.late_gate 79.5 408.5 516.06}
-    {xon_p.armed_b 81 385.6 437}
-    {xdriver_p.xcontrol.hold_b 82 177.5 225.2}
-    {xdriver_n.xcontrol.xsettled.slow 83 82.1 132.2}
-    {xdriver_p.xcontrol.xsettled.slow 84 178.3 226}
-    {xoff_p.z 85 341.6 371.7}
-    {xoff_p.on_b 86 337.6 364.5}
+    {xon_p.vfloor 76 399.7 515.26}
+    {xon_p.gate_on 77 402.1 430.6}
+    {xdriver_n.xcontrol.set_b 78 64.5 113.8}
+    {xdriver_n.xcontrol.xstop_all.ab_b 79 76.5 127.4}
+    {xdriver_n.xcontrol.xstop_all.cd_b 80 78.9 129.8}
+    {xdriver_p.xcontrol.set_b 81 160.7 207.6}
+    {xdriver_p.xcontrol.xstop_all.ab_b 82 172.7 221.2}
+    {xdriver_p.xcontrol.xstop_all.cd_b 83 175.1 223.6}
+    {xoff_n.a 84 324 513.66}
+    {xoff_n.on_b 85 324.8 358.1}
+    {xoff_n.y 86 331.2 511.26}
     {cond_n 87 82.9 363.7}
-    {xdriver_n.xcontrol.hold_b 88 81.3 131.4}
+    {xoff_p.a 88 339.2 518.46}
     {vss 89.5 62.1 506.46}
-    {xdriver_n.xcontrol.settled 92.5 83.7 133.8}
-    {xdriver_p.xcontrol.settled 93.5 179.9 227.6}
-    {offset_n 94.5 86.9 360.5}
+    {xoff_p.z 92.5 341.6 371.7}
+    {xdriver_n.xcontrol.go_b 93.5 70.1 121.8}
+    {xdriver_n.xcontrol.hold_reset 94.5 74.1 124.2}
     {xon_n.early 95.5 252.9 512.06}
-    {xon_p.late_c 97 410.9 441.8}
+    {xdriver_n.xcontrol.stop_all 96.5 79.7 130.6}
     {xdriver_n.xcontrol.crossed 98 84.5 135.4}
     {xdriver_p.xcontrol.crossed 99 180.7 229.2}
     {xon_n.ref 100 266.2 507.26}
@@ -1163,57 +1139,93 @@ set trunks {
     {xdriver_n.xcontrol.crossed_b 102 85.3 136.2}
     {xdriver_p.xcontrol.crossed_b 103 181.5 230}
     {xon_p.hold 106 397.3 517.66}
-    {xdriver_n.xcontrol.xoffset.slow 107 86.1 137.8}
-    {xdriver_p.xcontrol.xoffset.slow 108 182.3 231.6}
-    {xon_n.late_line 109 271.8 512.86}
+    {xdriver_n.xcontrol.xsettled.slow 107 82.1 132.2}
+    {xdriver_n.xcontrol.xoffset.slow 108 86.1 137.8}
+    {xdriver_p.xcontrol.go_b 109 166.3 215.6}
     {vdrv 110 109.8 203.6}
     {cond_p 111 179.1 374.1}
-    {xdriver_p.xcontrol.stop_b 112.5 184.7 234}
+    {xdriver_p.xcontrol.hold_reset 112 170.3 218}
     {xdriver_n.xcontrol.stop_b 113.5 88.5 140.2}
     {request_n 114.5 71.7 306.7}
     {xdriver_n.xcontrol.cond_b 117.5 87.7 139.4}
     {xdriver_p.xcontrol.cond_b 118.5 183.9 233.2}
-    {xdriver_n.xcontrol.stop 119.5 77.3 126.6}
-    {xdriver_p.xcontrol.stop 120.5 173.5 220.4}
-    {xon_n.trip_b 121.5 270.2 305.9}
-    {xdriver_p.xcontrol.xtimer.slow 122.5 186.3 234.8}
+    {xdriver_p.xcontrol.stop_all 119.5 175.9 224.4}
+    {xdriver_p.xcontrol.xsettled.slow 120.5 178.3 226}
+    {xdriver_p.xcontrol.xoffset.slow 121.5 182.3 231.6}
+    {xdriver_p.xcontrol.stop_b 122.5 184.7 234}
     {xdriver_n.xcontrol.xtimer.slow 123.5 90.1 141}
-    {xdriver_p.xcontrol.timer 126.5 187.1 235.6}
-    {xdriver_n.xcontrol.timer 127.5 90.9 141.8}
+    {xdriver_p.xcontrol.xtimer.slow 126.5 186.3 234.8}
+    {xon_n.late_line 127.5 271.8 512.86}
     {xon_n.hold 128.5 252.1 293.1}
     {xon_n.enable_b 129.5 268.6 296.3}
     {xdriver_n.xcontrol.late_b 130.5 91.7 142.6}
     {xdriver_p.xcontrol.late_b 133.5 187.9 236.4}
-    {xdriver_n.xcontrol.stop_late 134.5 78.1 128.2}
-    {xdriver_p.xcontrol.stop_late 135.5 174.3 222}
-    {xon_n.pump 136.5 277.4 308.3}
-    {xon_p.ready_b 137.5 406.9 437.8}
-    {offset_p 138.5 183.1 340}
-    {xon_n.high_b 139.5 256.1 297.9}
-    {xon_n.gate_low 140.5 276.6 309.9}
+    {xoff_n.z 134.5 332.8 362.1}
+    {xoff_p.on_b 135.5 337.6 364.5}
+    {xoff_p.s 136.5 370.1 383.2}
+    {xon_p.late_b 137.5 384.8 441}
+    {xon_p.late_gate 138.5 408.5 516.06}
+    {xon_p.late_c 139.5 410.9 441.8}
+    {xdriver_n.xcontrol.set 140.5 66.1 114.6}
     {xstartup.mirror 141.5 411.7 444.2}
     {xoff_p.y 142.5 340.8 509.66}
-    {xon_n.enable 143.5 278.2 309.1}
+    {xdriver_n.xcontrol.stop_all_b 143.5 75.7 125}
     {xdriver_n.drive_b 145 94.1 143.4}
     {xdriver_p.drive_b 148 190.3 237.2}
     {xstartup.degen 149 412.5 505.66}
     {xstartup.sense 150 413.3 446.6}
-    {xoff_p.z_b 151 343.2 372.5}
-    {xon_n.restore 152 279 301.1}
-    {xon_n.trip_gate 153 305.1 508.06}
-    {xon_p.late_d 154 410.1 440.2}
-    {xstartup.trip 155 415.7 445}
-    {xstartup.string_top 156 443.4 504.06}
+    {xdriver_n.xcontrol.stop 151 77.3 126.6}
+    {xdriver_n.xcontrol.stop_late 152 78.1 128.2}
+    {xdriver_n.xcontrol.hold_b 153 81.3 131.4}
+    {xdriver_n.xcontrol.settled 154 83.7 133.8}
+    {offset_n 155 86.9 360.5}
+    {xdriver_n.xcontrol.timer 156 90.9 141.8}
+    {xdriver_p.xcontrol.set 157 162.3 208.4}
+    {xdriver_p.xcontrol.stop_all_b 160 171.9 218.8}
+    {xdriver_p.xcontrol.stop 161 173.5 220.4}
     {xdriver_p.pull_up_b 162.5 192.7 239.6}
+    {xdriver_p.xcontrol.stop_late 163.5 174.3 222}
     {xdriver_n.pull_up_b 165 97.3 146.6}
     {xdriver_p.pull_down 166.5 193.5 240.4}
     {xdriver_n.stage1 167.5 96.5 145.8}
-    {xdriver_n.pull_down 168.5 98.1 147.4}
+    {xdriver_p.xcontrol.hold_b 168.5 177.5 225.2}
+    {xdriver_p.xcontrol.settled 169.5 179.9 227.6}
     {gn 171 24 310.7}
+    {xdriver_p.xcontrol.timer 173.5 187.1 235.6}
+    {xon_n.trip_b 174.5 270.2 305.9}
+    {xon_n.pump 175.5 277.4 308.3}
+    {xoff_p.z_b 176.5 343.2 372.5}
     {gp 177.5 45.5 434.6}
+    {xon_p.armed_b 178.5 385.6 437}
     {xdriver_n.gn_b 179.5 99.7 149}
+    {xon_p.gate_off 180.5 403.7 435.4}
+    {xon_p.ready_b 181.5 406.9 437.8}
     {xstartup.string_mid 185 414.1 504.86}
+    {xdriver_n.pull_down 186 98.1 147.4}
+    {offset_p 187 183.1 340}
+    {xon_n.high_b 188 256.1 297.9}
+    {xon_n.gate_low 189 276.6 309.9}
+    {xon_n.enable 190 278.2 309.1}
+    {xon_n.restore 191 279 301.1}
+    {xon_n.trip_gate 192 305.1 508.06}
     {xstartup.shunt_gate 193 416.5 445.8}
+    {xoff_n.offset_b 194 326.4 359.7}
+    {xon_p.gate_late 195 404.5 436.2}
+    {xon_p.late_d 196 410.1 440.2}
+    {xstartup.trip 197 415.7 445}
+    {xstartup.string_top 198 443.4 504.06}
+}
+
+# STRAPS: net x width, between the two power channels
+set straps {
+    {sw 12 3}
+    {sw 20 3}
+    {sw 28 3}
+    {sw 46 3}
+    {sw 58 3}
+    {vout 40 3}
+    {vout 52 3}
+    {vout 64 3}
 }
 
 set pgnd_ring {4.5 4.5 91.79 47.6}
@@ -1287,6 +1299,18 @@ foreach trunk $trunks {
         if {$name eq $net} {
             via3 $x $y
         }
+    }
+}
+
+# wide sw and vout straps, since the switch current crosses between the power channels
+foreach strap $straps {
+    lassign $strap net x width
+    set y0 [track_y power_n $net]
+    set y1 [track_y power_p $net]
+    set half [expr {$width / 2.0}]
+    area metal4 [expr {$x - $half}] [expr {$y0 - 1.0}] [expr {$x + $half}] [expr {$y1 + 1.0}]
+    foreach y [list $y0 $y1] {
+        area via3 [expr {$x - $half + 0.1}] [expr {$y - 0.8}] [expr {$x + $half - 0.1}] [expr {$y + 0.8}]
     }
 }
 

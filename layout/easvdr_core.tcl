@@ -1369,8 +1369,42 @@ foreach port {sw sw_sense vout pgnd vdda vdrv vss ibn ibp ready} {
     port make [incr index]
 }
 
+# inner nets carry their schematic names, so the extracted netlist can be probed
+set ports {sw sw_sense vout pgnd vdda vdrv vss ibn ibp ready}
+foreach track $tracks {
+    lassign $track channel net y width x0 x1
+    if {[lsearch $ports $net] >= 0 || [info exists named($net)]} {
+        continue
+    }
+    set named($net) 1
+    set half [expr {$width / 2.0 - 0.05}]
+    box values [u [expr {$x0 + 0.05}]] [u [expr {$y - $half}]] [u [expr {$x0 + 0.35}]] [u [expr {$y + $half}]]
+    label [string map {. _} $net] c metal3
+}
+
 # OUTPUT
 
 select top cell
 gds write $out_dir/easvdr_core.gds
+
+# EXTRACTION
+# The flattened copy is extracted, as signoff does, because the generated
+# cells' substrate is lost otherwise. Parallel fingers are merged into one
+# device, and couplings under 0.5 fF are left out (4% of the capacitance):
+# together they bring the switching bench back to the schematic's run time
+# from about 2.7 times it.
+cellname rename easvdr_core easvdr_core_drawn
+flatten easvdr_core
+load easvdr_core
+cd $out_dir
+extract do local
+extract no resistance
+extract do aliases
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0.5
+ext2spice merge conservative
+ext2spice -o easvdr_core.spice
 quit -noprompt

@@ -6,18 +6,19 @@ load easvdr_core -silent
 
 # HELPERS
 
-proc u {value} {
+# Magic's internal grid is 5 nm
+proc to_grid {value} {
     return [expr {int(round($value * 200.0))}]
 }
 
 proc area {layer x0 y0 x1 y1} {
-    box values [u $x0] [u $y0] [u $x1] [u $y1]
+    box values [to_grid $x0] [to_grid $y0] [to_grid $x1] [to_grid $y1]
     paint $layer
 }
 
 proc square {x y size} {
     set half [expr {$size / 2.0}]
-    box values [u [expr {$x - $half}]] [u [expr {$y - $half}]] [u [expr {$x + $half}]] [u [expr {$y + $half}]]
+    box values [to_grid [expr {$x - $half}]] [to_grid [expr {$y - $half}]] [to_grid [expr {$x + $half}]] [to_grid [expr {$y + $half}]]
 }
 
 proc via1 {x y} {square $x $y 0.26; sky130::via1_draw}
@@ -86,7 +87,7 @@ proc transistor {row name model x w l nf drain gate source} {
     lassign [mos_cell $model $w $l $nf] cell diff pads
     set yb $row_diff($row)
     lassign $diff dx0 dy0 dx1 dy1
-    place $cell [expr {[u $x] - $dx0}] [expr {[u $yb] - $dy0}]
+    place $cell [expr {[to_grid $x] - $dx0}] [expr {[to_grid $yb] - $dy0}]
 
     # source and drain stripes alternate from the left
     set width [expr {($dx1 - $dx0) / 200.0}]
@@ -172,7 +173,7 @@ proc flat_resistor {row name model x l first last} {
     lassign $bbox bx0 by0 bx1 by1
     set y [expr {$row_diff($row) + 0.5}]
     box values 0 0 0 0
-    getcell $cell 90 child 0 0 parent [expr {[u $x] - $by0}] [u $y]
+    getcell $cell 90 child 0 0 parent [expr {[to_grid $x] - $by0}] [to_grid $y]
     set length [expr {($by1 - $by0) / 200.0}]
     riser $row $first [expr {$x + 1.08}] $y
     riser $row $last [expr {$x + $length - 1.08}] $y
@@ -191,7 +192,7 @@ proc resistor {name model x yb runs first last} {
         lassign [res_cell $model [lindex $lengths $k]] cell bbox
         lassign $bbox bx0 by0 bx1 by1
         set xs [expr {$x + 2.0 * $k}]
-        place $cell [expr {[u $xs] - ($bx0 + $bx1) / 2}] [expr {[u $yb] - $by0}]
+        place $cell [expr {[to_grid $xs] - ($bx0 + $bx1) / 2}] [expr {[to_grid $yb] - $by0}]
         set height [expr {($by1 - $by0) / 200.0}]
         lappend ends [list $xs [expr {$yb + 1.08}] [expr {$yb + $height - 1.08}]]
     }
@@ -222,7 +223,7 @@ proc capacitor {name x y w l top bottom top_x bottom_x} {
     global cap_channel
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]
     lassign [measure $cell metal3] mx0 my0 mx1 my1
-    place $cell [expr {[u $x] - $mx0}] [expr {[u $y] - $my0}]
+    place $cell [expr {[to_grid $x] - $mx0}] [expr {[to_grid $y] - $my0}]
     set top_y [track_y $cap_channel $top]
     set bottom_y [track_y $cap_channel $bottom]
     area metal4 [expr {$top_x - 0.3}] [expr {$top_y - 0.2}] [expr {$top_x + 0.3}] [expr {$y + 1.0}]
@@ -1364,7 +1365,7 @@ foreach port {sw sw_sense vout pgnd vdda vdrv vss ibn ibp ready} {
         }
     }
     set half [expr {$width / 2.0 - 0.05}]
-    box values [u [expr {$x0 + 0.05}]] [u [expr {$y - $half}]] [u [expr {$x0 + 0.35}]] [u [expr {$y + $half}]]
+    box values [to_grid [expr {$x0 + 0.05}]] [to_grid [expr {$y - $half}]] [to_grid [expr {$x0 + 0.35}]] [to_grid [expr {$y + $half}]]
     label $port c metal3
     port make [incr index]
 }
@@ -1378,7 +1379,7 @@ foreach track $tracks {
     }
     set named($net) 1
     set half [expr {$width / 2.0 - 0.05}]
-    box values [u [expr {$x0 + 0.05}]] [u [expr {$y - $half}]] [u [expr {$x0 + 0.35}]] [u [expr {$y + $half}]]
+    box values [to_grid [expr {$x0 + 0.05}]] [to_grid [expr {$y - $half}]] [to_grid [expr {$x0 + 0.35}]] [to_grid [expr {$y + $half}]]
     label [string map {. _} $net] c metal3
 }
 

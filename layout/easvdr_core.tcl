@@ -1380,7 +1380,7 @@ foreach track $tracks {
     set named($net) 1
     set half [expr {$width / 2.0 - 0.05}]
     box values [to_grid [expr {$x0 + 0.05}]] [to_grid [expr {$y - $half}]] [to_grid [expr {$x0 + 0.35}]] [to_grid [expr {$y + $half}]]
-    label [string map {. _} $net] c metal3
+    label $net c metal3
 }
 
 # OUTPUT

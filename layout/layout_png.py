@@ -10,6 +10,7 @@ properties = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tec
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
 view.load_layout(gds, True)
 view.load_layer_props(properties)
 view.max_hier()

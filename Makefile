@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all steady coldstart passive bias_start comparator switching switching-range passive-held clamp mismatch crossings setup test measure-test signoff pending clean
+.PHONY: all layout layout-tables steady coldstart passive bias_start comparator switching switching-range passive-held clamp mismatch crossings setup test measure-test signoff pending clean
 
 all: steady
 
@@ -60,11 +60,27 @@ comparator: $(PYTHON)
 	$(SIGNOFF) sim signoff/easvdr.toml comparator_ramp --corner tt
 	$(SIGNOFF) sim signoff/easvdr.toml comparator_ramp --corner ss_cold
 
+# LAYOUT
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# The drawn core is matched against spice/ without its estimated wiring, which
+# only the schematic simulations carry.
+layout:
+	mkdir -p build/lvs
+	for file in spice/*.spice; do sed '/^Cwire_/d' $$file > build/lvs/$$(basename $$file); done
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/easvdr_core.tcl < /dev/null
+	$(PYTHON_EXE) layout/layout_png.py build/layout/easvdr_core.gds doc/layout.png
+
+# placement and track tables of the layout script, from spice/
+layout-tables:
+	python3 layout/plan.py
+
 # TESTS
 measure-test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(PYTHON)
+signoff: $(PYTHON) layout
 	@status=0; for config in $(RUN_CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status

@@ -124,6 +124,33 @@ at tt (toff_n_ns -2.80, toff_p_ns -2.75), and has not been rerun since.
 `doc/failures/` keeps a note on each design failure met so far, with its cause and fix, and on
 those still open.
 
+### Crossing corners
+
+Each block's shortest bench was run once at four crossings of the corners (`make crossings`,
+`benches/crossings.toml`, schematic): ss at 105 C and ff at -40 C with their own passives, ss at
+-40 C with low resistors and capacitors, and ff at 105 C with high ones. bias_start and clamp_iv
+ran on the circuit of this commit's parent with the same bias and start-up, and the switching
+bench (1.5 V peak, 1 kohm) on commit 7b021bf.
+
+| Crossing | ibias_ua | ready rise, fall | clamp at 4.0 V | clamp trip at 1 mA |
+|---|---|---|---|---|
+| ss_hot | 7.26 | 1.58, 1.47 V | 0.415 uA | 4.67 V |
+| ff_cold | 4.86 | 1.63, 1.53 V | 0.374 uA | 4.34 V |
+| ss_res_low | 3.28 | 1.70, 1.60 V | 0.301 uA | 4.63 V |
+| ff_res_high | 8.55 | 1.60, 1.48 V | 0.514 uA | 4.35 V |
+
+| Crossing | Turn-off MN, MP | Landing MN, MP | Excursion at turn-on MN, MP |
+|---|---|---|---|
+| ss_hot | +1.43, +2.19 ns | +0.60, -0.18 ns | 0.61, 0.10 V |
+| ff_cold | no figure: the EMF search ended 7.8% off, the output current jumping between 1.3 and 7.7 mA from run to run | | |
+| ss_res_low | +0.93, +0.51 ns | -0.01, -0.06 ns | 0.07, 0.18 V |
+| ff_res_high | -0.12, +0.90 ns | +0.06, -0.23 ns | 0.10, 0.09 V |
+
+The bias and the clamp meet their rows at every crossing. The switching misses its budgets at
+ss_hot (MP turns off late, MN lands late on its body junction), at ff_cold (no steady pattern)
+and at ss_res_low (MP's excursion), as at the main corners, and these cases stay listed in
+`signoff/pending`.
+
 ## Blocks and ports
 
 | Block | File | Function |
@@ -148,6 +175,41 @@ those still open.
 
 `spice/power_parasitics.spice` models the bipolars that the MOS models leave out. Benches place it
 beside the IP, so the drawn core can still be compared with its schematic.
+
+## Layout
+
+![layout of easvdr_core](doc/layout.png)
+
+`layout/easvdr_core.tcl` draws easvdr_core in Magic from the kit's device generators (`make
+layout`, which also extracts it and writes `doc/layout.png`; GDS and extraction stay in `build/`).
+Transistors stand in rows with vertical 10 um fingers, and every source, drain and gate rises on
+metal2 to its own metal3 track in the channel that the block's NMOS and PMOS rows face. Nets that
+reach more than one channel are joined by metal4 trunks, and gn and gp are 2 um wide. MN, MP and
+the start-up diodes sit in their own substrate region (81/53) inside a pgnd tap ring, and an
+n-well ring at vdda separates them from the control. The sense pairs and unit sources of the
+turn-off detectors, the high side's sink units and the clamp's mirror are common-centroid with
+dummies. The 3500 um start-up resistor is 70 segments of 50 um.
+
+The placement and track tables in the middle of the script are written by `layout/plan.py` from
+the netlists in `spice/` (`make layout-tables`), between two marker lines. The planner lists each
+block's rows, its matched groups, its capacitors and its resistors by name, so a new device must
+be added to it before the tables are written again.
+
+The drawn core is matched against `spice/` without its estimated wiring (`Cwire_` lines), which
+only the schematic simulations carry. `signoff/easvdr_core.toml` holds the drawn core, and in the
+run of `signoff run signoff/easvdr_core.toml --only drc,lvs` on the committed layout DRC (the
+kit's KLayout deck and Magic's full rules) and LVS passed, with an area of 110,700 um2. Its
+fault `tests/faults/no_isosub.patch` leaves the 81/53 marker out, so pgnd and vss join through the
+substrate and LVS fails.
+
+The extracted core switches late. Its wiring on the detectors' microamp nodes is 13 to 57 fF
+against the 2 to 3 fF of the estimates, 171 fF on gn and 238 fF on gp. On the switching bench at
+tt and 1.5 V peak (extracted, before the last changes to comparator_p_on) MN turned off 3.50 ns
+after the zero crossing and landed 2.00 ns late, MP landed 1.34 ns late, and vdrv drew 252 uA,
+against 0.44, 0.02, 0.04 ns and 182 uA on the schematic. The steady bench on that netlist at tt
+ended its EMF search 21.7% off. Until the detectors are set up again on the extracted netlist,
+`signoff/easvdr.toml` simulates the schematic, and the rows that the specification asks on the
+extracted core stay open.
 
 ## Benches
 

@@ -225,7 +225,7 @@ Cwire_z z vss 3f
 * HIGH-SIDE TURN-OFF DETECTOR
 
 * The sense device has its source and well on sw_sense and feeds the
-* transimpedance stage directly. Sinks and offset are as on the low side.
+* transimpedance stage directly. Sinks, offset and park are as on the low side.
 .subckt comparator_p_off sw_sense vdda vss vbp vbn on offset cond
 
 * ENABLE
@@ -251,6 +251,14 @@ xsink_x2 x m x_on vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10
 xsink_x3 x m x_on vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; sink unit 3
 xsink_x4 x m x_on vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; sink unit 4
 xswitch_x x_on on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; switched at the source, no dead node on x
+
+* PARK
+* While MP is off a small source holds y on the forward side, so z stays high
+* through the enable. Without it the sinks and the cascode's gate swing pulled
+* x down as MP turned on, z fell for about 2 ns at a 3.4 V output, and cond
+* dropped back before the driver's crossed latch was set.
+xpark x vbp park vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.6 as=0.6 pd=3 ps=3 ; about 3.3 uA, y about 0.27 V below x while off
+xswitch_park park on vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; open while MP is off
 
 * TURN-OFF OFFSET
 xsink_offset1 x m x_offset vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; two units, about 40 mV more at tt

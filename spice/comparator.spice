@@ -171,10 +171,11 @@ xon_b_p on_b on vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 p
 xon_b_n on_b on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 xoffset_b_p offset_b offset vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 xoffset_b_n offset_b offset offset_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
-* The offset sources come in about 4 ns after offset rises. At 1.5 V peak
-* the drop is then only just past the offset trip, and a step there took z to
-* within 0.3 V of turning MN off at 5 mA.
-xlimit offset_tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; about 1 uA, offset_b falls about 0.35 V/ns
+* The offset sources come in about 8 ns after offset rises, as on the high
+* side. At 1.5 V peak the drop 4 ns after offset was only just past the offset
+* trip, and a step there took z to within 0.3 V of turning MN off at 5 mA.
+xlimit offset_tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; about 1 uA, sets the offset delay
+xcap_offset vss offset_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; with xlimit, half the offset current 7.6 to 8.4 ns after offset
 
 * REFERENCE
 xsource_ref a vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; about 2.4 uA, same as a unit source
@@ -261,9 +262,21 @@ xpark x vbp park vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.6 as=0.6 pd=3 ps
 xswitch_park park on vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; open while MP is off
 
 * TURN-OFF OFFSET
-xsink_offset1 x m x_offset vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; two units, about 40 mV more at tt
-xsink_offset2 x m x_offset vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; offset unit 2
-xswitch_offset x_offset offset vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as the sink switch
+xsink_offset1 x m x_offset vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 1.8 units, about 36 mV more at tt
+xsink_offset2 x m x_offset vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.8 unit, sets MP's turn-off at a 3.4 V output
+xswitch_offset x_offset offset_late vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as the sink switch
+
+* OFFSET DELAY
+* The offset sinks come in about 8 ns after offset rises. At 2.0 V peak the
+* current stays near 5 mA for several ns after MP turns on, under the offset
+* trip of about 7 mA, so an offset switched in with offset turned MP off in mid
+* conduction whenever the current rose a little more slowly than usual.
+xoffset_b_p offset_b offset vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+xoffset_b_n offset_b offset vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+xlate_limit late_tail vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; about 2 uA, sets the offset delay
+xlate_p offset_late offset_b late_tail vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+xlate_n offset_late offset_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 ; fast reset
+xcap_delay vss offset_late vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1.5 ad=1.2 as=1.2 pd=5 ps=5 ; half the offset current 7.9 to 8.5 ns after offset
 
 * TRANSIMPEDANCE STAGE
 xtia y x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; x rests at its gate-source drop

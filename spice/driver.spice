@@ -60,9 +60,10 @@ xnc y c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3
 * low, and cleared once this switch is on, so a switch conducts once between
 * two conductions of the other. Once on, the switch stays on until cond has
 * risen and fallen (its forward current has passed the detector's trip and
-* come back to it). If cond has not risen about 4 ns after turn-on, the switch
-* turns off as soon as cond is low. An early turn-on therefore cannot arm its
-* own turn-off, and a turn-on into a reversing current ends within 4 ns.
+* come back to it). If cond is low once the gate has been on for about 1.4 to
+* 2 ns and the crossed latch is not yet set, the switch turns off at once. An
+* early turn-on therefore cannot arm its own turn-off, and a turn-on into a
+* reversing current ends within about 2 ns.
 .subckt driver_control request cond other ready drive_b state offset armed vdd vss
 
 * arming
@@ -99,8 +100,11 @@ xcond_b cond cond_b vdd vss driver_inverter
 xstop_b crossed cond_b stop_b vdd vss driver_nand2
 xstop stop_b stop vdd vss driver_inverter
 
-* timeout, if cond has not risen about 4 ns after turn-on and is low
-xtimer hold timer vdd vss driver_timer
+* check, ends a conduction whose cond is low about 2 ns after the gate turns on
+* Both detectors hold cond high from the enable, so a low cond here means the
+* current has already reversed. Timed from hold over 4 ns, such a conduction
+* ran on with up to 15 mA of reverse current at 2.0 V peak.
+xtimer state timer vdd vss driver_check
 xlate_b timer crossed_b cond_b late_b vdd vss driver_nand3
 xlate late_b stop_late vdd vss driver_inverter
 
@@ -121,6 +125,15 @@ xn slow a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.8 ad=0.13 as=0.13 pd=1
 xcap vss slow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=5 ps=5 ; delay capacitance
 xinv slow y vdd vss driver_inverter
 .ends driver_blank
+
+* rises about 1.4 ns (3.4 V) to 1.9 ns (2.55 V) after a rises at tt, falls at
+* once with a
+.subckt driver_check a y vdd vss
+xp slow a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=3 ps=3 ; fast reset
+xn slow a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.1 ad=0.13 as=0.13 pd=1.3 ps=1.3 ; starved, sets the delay
+xcap vss slow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=5 ps=5 ; delay capacitance
+xinv slow y vdd vss driver_inverter
+.ends driver_check
 
 * rises about 4 ns after a rises at tt, falls at once with a
 .subckt driver_timer a y vdd vss

@@ -284,7 +284,8 @@ def rows_plan():
              "xoff_p.xsink_offset2", "xoff_p.xsink_x4"]
     cc_n = [dummy(NF, 5, 1, "vss", "off_p_n0")] + units_of(names) + [dummy(NF, 5, 1, "vss", "off_p_n1")]
     seq += pair_rows("off_p", arrange(units_of(blk("xoff_p", "n"), skip=tuple(names)) + [res_unit("xoff_p.xfeedback", "res_high_po_0p35", 80.0)],
-                                      units_of(blk("xoff_p", "p"), skip=("xoff_p.xsense",)), fixed_n=cc_n), "vdda")
+                                      units_of(blk("xoff_p", "p"), skip=("xoff_p.xsense",)), fixed_n=cc_n), "vdda",
+                     limit=1.5 * ROW_LIMIT)  # one pair of rows, so the sink group keeps PMOS above it
     seq.append(dict(name="sense_p", kind="p", body="sw_sense", dir="up", units=units_of(["xoff_p.xsense", "xon_p.xswitch_armed"])))
     # high-side turn-on detector: native follower, floor and sense interleaved
     fo = split_units("xon_p.xfollow", 2); fl = split_units("xon_p.xfollow_floor", 2); se = split_units("xon_p.xsense", 2)
@@ -626,8 +627,9 @@ def write_tables():
         sys.exit("plan: the table markers are missing from " + SCRIPT)
     head, rest = text.split(BEGIN)
     _, tail = rest.split(END)
+    tables = emit()
     with open(SCRIPT, "w") as out:
-        out.write(head + BEGIN + emit() + END + tail)
+        out.write(head + BEGIN + tables + END + tail)
 
 
 if __name__ == "__main__":

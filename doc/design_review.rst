@@ -82,7 +82,9 @@ quoted here come from the schematic at the corner named, in the runs that the RE
      - drawn core: pgnd and vss both tap the substrate, extraction joins them and LVS fails
      - high
      - power stage in its own substrate region with a pgnd tap ring
-     - not built yet: the core is not drawn (pending)
+     - the fault no_isosub leaves the 81/53 marker out; by hand, `signoff extract` then reported
+       pgnd and vss shorted through the substrate, and a whole run of
+       `signoff/easvdr_core.toml` on the first drawn core passed its faults check (run)
    * - F10
      - turn-off against a 7 mV/ns ramp, not a step: 30 uA branches give about 4 ns at tt and
        5.5 ns at ss_cold

@@ -46,7 +46,7 @@ its reason.
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet), with the kit's vertical PNP and an
+Every figure in this table is from the schematic, with the kit's vertical PNP and an
 estimated lateral NPN beside the IP in the coil benches. A run of `signoff run` writes its report
 to `build/signoff/easvdr/report.json`.
 

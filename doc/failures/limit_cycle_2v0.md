@@ -31,6 +31,22 @@ current). Its offset sources no longer outweigh its stage, and its slow-ramp tri
 2.0 V peak on the merged circuit (tt, `signoff sim`) still ended its search 17.2% off, so the
 limit cycle has another cause as well.
 
-Not tried yet: a timeout that ends a conduction whose cond fell before crossed was set, and a
-crossed latch whose wait shortens at a high output. The rows reverse_2v0, reverse_2v0_mismatch,
-coldstart_1v8 and vout_max_1v8 stay open on this failure.
+Three fixes were then made and kept (scratch decks started from an operating point, tt):
+
+- comparator_p_off is parked on the forward side while MP is off (about 3.3 uA into x). When MP
+  turned on, the sinks and the cascode's gate swing pulled x down, so cond_p rose, fell about
+  1.5 ns later and rose again near 3.2 ns, and the driver's 4 ns timer turned MP off in mid
+  conduction with 6 to 11 mA forward.
+- Both turn-off offsets come in about 8 ns after offset rises. At 2.0 V peak the current stays
+  near 5 mA for several ns after MP turns on, under the offset trip of about 7 mA, so MP had turned
+  off at about 10 ns with 7 mA forward and the tank lost its phase. The high-side offset is 1.8
+  units instead of 2, because at 2 units sw rose 0.14 V above vout at turn-off.
+- The driver's 4 ns timeout is now a check about 2 ns after the gate turns on (driver_check). A
+  switch whose cond is then low and whose crossed latch is not set turns off at once.
+
+With the bias settled, the coil bench at 2.0 V peak then ran with one gate rise per switch and
+cycle and both turn-offs within 1.5 ns (+0.78 and +0.24 ns with the output free at 3.68 V, and sw
+0.11 V past vout at MP's turn-off). The steady bench at 2.0 V peak still ended its search 32.9% off
+(`signoff sim`, tt), because it starts from uic and its bias stays starved for about 7 us (note
+on the bias after a supply step). The rows reverse_2v0, reverse_2v0_mismatch, coldstart_1v8 and
+vout_max_1v8 stay open.

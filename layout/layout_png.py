@@ -1,4 +1,3 @@
-"""Writes a small PNG of the drawn core with KLayout's layer colours."""
 import os
 import sys
 

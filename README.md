@@ -303,7 +303,6 @@ The last run of `.ci/run` (clean clone of 5e1954a, 8 cores, empty HOME) took 33 
 alone (no value at ss_cold), whose entry was then taken out. Its row figures are not yet copied
 into the table above.
 
-
 The run of `.ci/run` behind the results above (clean clone, 8 cores, empty HOME) took 31 min 5 s of
 wall time and 136 CPU-minutes (target 30 minutes and 150 CPU-minutes), of which the spec check
 took 30 min 44 s. Four scratch runs of the switching bench shared the machine for about its first

@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all layout layout-tables steady coldstart passive bias_start comparator switching switching-range passive-held clamp mismatch crossings setup test measure-test signoff pending clean
+.PHONY: all layout layout-tables steady coldstart passive bias_start bias_return comparator switching switching-range passive-held clamp mismatch crossings setup test measure-test signoff pending clean
 
 all: steady
 
@@ -28,6 +28,9 @@ passive: $(PYTHON)
 
 bias_start: $(PYTHON)
 	$(SIGNOFF) sim signoff/easvdr.toml bias_start
+
+bias_return: $(PYTHON)
+	$(SIGNOFF) sim signoff/easvdr.toml bias_return
 
 switching: $(PYTHON)
 	$(SIGNOFF) sim signoff/easvdr.toml switching --corner tt --at vdd=1.2

@@ -7,7 +7,15 @@ easvdr cold start from 0 V at the asked input peak
 .param vout_start = {1.78*vdd}
 .param ctune_start = {-0.8*vdd}
 .param cold_cycles = 300
+.param settle_cycles = 20
+.param off_cycles = 40
+.param return_cycles = 260
+.param return_held = 60
 .csparam cold_cycles = {cold_cycles}
+.csparam settle_cycles = {settle_cycles}
+.csparam off_cycles = {off_cycles}
+.csparam return_cycles = {return_cycles}
+.csparam return_held = {return_held}
 .csparam vasked = {vdd}
 .csparam fsw = {fsw}
 
@@ -117,9 +125,95 @@ alterparam ctune_start = 0
 reset
 alter vamp dc = $record[2]
 let t_cold = cold_cycles*period
-tran 0.5n $&t_cold 0 250p uic
-linearize v(out)
+let t_last = (cold_cycles + settle_cycles + off_cycles + return_cycles)*period
+stop when time > $&t_cold
+tran 0.5n $&t_last 0 250p uic
+
+* The tran's plot is new, so the times are set again in it.
+let t_cold = cold_cycles*period
+let t_off = t_cold + settle_cycles*period
+let t_on = t_off + off_cycles*period
+
+* EMF FOR THE RETURN
+* The short search can end a few percent off, so the input peak of the settled cold start sets
+* the EMF for the rest of the run, which settles at it for settle_cycles before the field goes.
+let peaks = vector(10)
+let cycle = 0
+while cycle < 10
+  let t_from = t_cold - (10 - cycle)*period
+  let t_to = t_from + period
+  meas tran cycle_high max v(acp) from=$&t_from to=$&t_to
+  meas tran cycle_low min v(acp) from=$&t_from to=$&t_to
+  let peaks[cycle] = (cycle_high - cycle_low)/2
+  let cycle = cycle + 1
+end
+let emf_return = $record[2]*vasked/mean(peaks)
+if abs(emf_return/$record[2] - 1) > 0.1
+  let emf_return = $record[2]*(1 + 0.1*(emf_return/$record[2] - 1)/abs(emf_return/$record[2] - 1))
+end
+alter vamp dc = $&emf_return
+set return_emf = "$&emf_return"
+delete all
+stop when time > $&t_off
+resume
+let cycle = 0
+while cycle < 10
+  let t_from = t_off - (10 - cycle)*period
+  let t_to = t_from + period
+  meas tran cycle_high max v(acp) from=$&t_from to=$&t_to
+  meas tran cycle_low min v(acp) from=$&t_from to=$&t_to
+  let peaks[cycle] = (cycle_high - cycle_low)/2
+  let cycle = cycle + 1
+end
+let vin_before = mean(peaks)
+set before_off = "$&vin_before"
+
+* LOSS OF FIELD
+* The EMF stops for off_cycles and comes back at the same amplitude. The run after the return
+* goes on in blocks of ten cycles until the cycle means have held 1.5 times the asked peak for
+* return_held cycles, or up to return_cycles. The run can end paused, so the waveform is written
+* at the simulator's own time points; linearize would stretch it to the tran's end time.
+alter vamp dc = 0
+delete all
+stop when time > $&t_on
+resume
+alter vamp dc = $return_emf
+let held = 0
+let cycles_back = 0
+while cycles_back < return_cycles
+  let t_block = t_on + (cycles_back + 10)*period
+  delete all
+  stop when time > $&t_block
+  resume
+  let cycle = 0
+  while cycle < 10
+    let t_from = t_on + (cycles_back + cycle)*period
+    let t_to = t_from + period
+    meas tran cycle_mean avg v(out) from=$&t_from to=$&t_to
+    if cycle_mean ge 1.5*vasked
+      let held = held + 1
+    else
+      let held = 0
+    end
+    let cycle = cycle + 1
+  end
+  let cycles_back = cycles_back + 10
+  if held ge return_held
+    break
+  end
+end
+echo field back for $&cycles_back cycles, output held for $&held
+
 let v_out = v(out)
 wrdata coldstart.txt v_out
+set field = ( $&cycles_back $return_emf $before_off )
+setplot new
+let cold = cold_cycles
+let settle = settle_cycles
+let off = off_cycles
+let back = $field[1]
+let emf_return = $field[2]
+let vin_before = $field[3]
+wrdata field.txt cold settle off back emf_return vin_before
 .endc
 .end

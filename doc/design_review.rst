@@ -242,3 +242,20 @@ landing loop, and the turn-off edge is slowed.
      - switching bench prints strong_off_n and strong_off_p, with the switch current taken from the
        coil side of sw so that a slow gate edge's charge is not counted (run at tt: 0 and 0); at
        ss_cold not yet run
+
+A later finding came from runs after the core was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - field lost for 40 cycles at 1.8 V peak: start kept 1 V, the kick stayed off
+     - high
+     - a static test of the loop current pulls start low
+     - rows restart_1v8, bias_return, ready_starved

@@ -11,6 +11,15 @@ MAX_DRIFT_PCT = 2.0
 SEARCH_TOLERANCE = 0.01
 COLDSTART_CYCLES = 300
 COLDSTART_VCR = 1.5
+# After the field's return the output must hold for two output time constants (2.2 nF into
+# 1 kohm is 30 cycles), unless the run has reached its last cycle.
+RETURN_HELD = 60
+RETURN_CYCLES = 260
+# The bias counts as absent under 1 uA, half the bias_startup limit, and the control blocks are
+# specified from a 1.35 V supply.
+BIAS_ABSENT = 1e-6
+CONTROL_SUPPLY = 1.35
+BIAS_SETTLE = 5e-6
 MIN_POINTS_PER_CYCLE = 40
 SWITCHING_CYCLES = 20
 SWITCHING_CURRENT_TOLERANCE = 0.02
@@ -247,30 +256,76 @@ def cycles_to_hold(cycle_means, threshold):
     return int(below[-1] + 1) if len(below) else 0
 
 
+def cycle_means(time, value, start, period, count):
+    means = []
+    for cycle in range(count):
+        keep = (time >= start + cycle * period) & (time <= start + (cycle + 1) * period)
+        if np.count_nonzero(keep) < 8:
+            raise MeasureError(f"cycle {cycle + 1} after {1e6 * start:.3f} us: too few points")
+        means.append(mean(time[keep], value[keep]))
+    return means
+
+
+class PartialFigures(dict):
+    """Figures of a bench whose runs feed several rows, with the reasons for those left out."""
+
+    def __init__(self, figures, problems):
+        super().__init__(figures)
+        self.problems = problems
+
+
 def coldstart(folder):
     record = read_record(os.path.join(folder, "search.txt"),
                          ["run_count", "vin_last", "search_error", "cycle_period", "asked_peak",
                           "search_cycles"])
-    if abs(record["search_error"]) >= SEARCH_TOLERANCE:
-        raise MeasureError(f"EMF search ended {100 * record['search_error']:+.2f}% off the asked input peak")
+    field = read_record(os.path.join(folder, "field.txt"),
+                        ["cold", "settle", "off", "back", "emf_return", "vin_before"])
     table = read_table(os.path.join(folder, "coldstart.txt"), ["v_out"])
     period = record["cycle_period"]
     time = table["time"]
-    if time[0] > 1e-3 * period or time[-1] < (COLDSTART_CYCLES - 1e-3) * period:
-        raise MeasureError(f"cold start covers {time[-1] / period:.1f} cycles, needs {COLDSTART_CYCLES}")
-    cycle_means = []
-    for cycle in range(COLDSTART_CYCLES):
-        keep = (time >= cycle * period) & (time <= (cycle + 1) * period)
-        if np.count_nonzero(keep) < 8:
-            raise MeasureError(f"cycle {cycle + 1}: too few points")
-        cycle_means.append(mean(time[keep], table["v_out"][keep]))
-    return {
-        "cycles": cycles_to_hold(cycle_means, COLDSTART_VCR * record["asked_peak"]),
-        "vout_max": float(table["v_out"].max()),
-        "vout_end": cycle_means[-1],
-        "search_runs": round(record["run_count"]),
-        "search_cycles": round(record["search_cycles"]),
-    }
+    vout = table["v_out"]
+    if round(field["cold"]) != COLDSTART_CYCLES:
+        raise MeasureError(f"cold start of {field['cold']:.0f} cycles, expected {COLDSTART_CYCLES}")
+    back = round(field["back"])
+    if back < 1 or back > RETURN_CYCLES:
+        raise MeasureError(f"{back} cycles after the field's return, expected 1 to {RETURN_CYCLES}")
+    field_off = (field["cold"] + field["settle"]) * period
+    field_on = field_off + field["off"] * period
+    run_end = field_on + back * period
+    if time[0] > 1e-3 * period or time[-1] < run_end - 1e-3 * period:
+        raise MeasureError(f"waveform covers {time[-1] / period:.1f} cycles, needs {run_end / period:.1f}")
+    threshold = COLDSTART_VCR * record["asked_peak"]
+    figures = {"search_runs": round(record["run_count"]), "search_cycles": round(record["search_cycles"])}
+    problems = []
+
+    # cold start at the searched EMF
+    if abs(record["search_error"]) >= SEARCH_TOLERANCE:
+        problems.append(f"EMF search ended {100 * record['search_error']:+.2f}% off the asked input peak, "
+                        f"so the cold start has no figures")
+    else:
+        cold_means = cycle_means(time, vout, 0.0, period, COLDSTART_CYCLES)
+        cold = time <= COLDSTART_CYCLES * period
+        figures.update(cycles=cycles_to_hold(cold_means, threshold), vout_max=float(vout[cold].max()),
+                       vout_end=cold_means[-1])
+
+    # return of the field at the EMF set from the settled cold start
+    before_error = field["vin_before"] / record["asked_peak"] - 1
+    if abs(before_error) >= SEARCH_TOLERANCE:
+        problems.append(f"input peak {100 * before_error:+.2f}% off the asked one before the field's loss, "
+                        f"so the return has no figures")
+    else:
+        return_means = cycle_means(time, vout, field_on, period, back)
+        return_cycles = cycles_to_hold(return_means, threshold)
+        if back - return_cycles < RETURN_HELD and back < RETURN_CYCLES:
+            raise MeasureError(f"the run ends {back - return_cycles} cycles after the output holds again, "
+                               f"needs {RETURN_HELD}")
+        off = (time >= field_off) & (time <= field_on)
+        figures.update(return_cycles=return_cycles, vout_off_min=float(vout[off].min()),
+                       vin_before_off=field["vin_before"], emf_return=field["emf_return"])
+
+    if problems and len(figures) == 2:
+        raise MeasureError("; ".join(problems))
+    return PartialFigures(figures, problems)
 
 
 def bias_start(folder):
@@ -310,6 +365,32 @@ def bias_start(folder):
         figures["gn_max_absent_v"] = float(table["v_gn"][absent].max())
         figures["gp_low_absent_v"] = float((vdda - table["v_gp"])[absent].max())
     return figures
+
+
+def bias_return(folder):
+    table = read_table(os.path.join(folder, "bias_return.txt"),
+                       ["i_ibn", "i_ibp", "v_ready", "v_vdda", "returned"])
+    time = table["time"]
+    marked = np.flatnonzero(table["returned"] > 0.5)
+    if len(marked) < 2 or np.any(np.diff(marked) != 1) or marked[-1] != len(time) - 1:
+        raise MeasureError("the waveform marks no single stretch after the supply's return")
+    back = time[marked[0]]
+    if time[-1] < back + 1.5 * BIAS_SETTLE:
+        raise MeasureError(f"the waveform ends {1e6 * (time[-1] - back):.2f} us after the supply's return")
+
+    ibias = np.minimum(table["i_ibn"], table["i_ibp"])
+    settled = time >= back + BIAS_SETTLE
+    if np.count_nonzero(settled) < 2:
+        raise MeasureError("too few points after the bias has had time to settle")
+
+    vdda = table["v_vdda"]
+    starved = (table["v_ready"] > vdda / 2) & (ibias < BIAS_ABSENT) & (vdda >= CONTROL_SUPPLY)
+    return {
+        "ibias_ua": 1e6 * min(mean(time[settled], table["i_ibn"][settled]),
+                              mean(time[settled], table["i_ibp"][settled])),
+        "ready_starved_ns": 1e9 * float(np.sum(np.diff(time)[starved[:-1]])),
+        "vdda_min": float(vdda[np.argmax(vdda[time <= back]):marked[0]].min()),
+    }
 
 
 def switching(folder):
@@ -446,7 +527,7 @@ def passive_held(folder):
 
 
 BENCHES = {"steady": steady, "switching": switching, "coldstart": coldstart, "bias_start": bias_start,
-           "passive_held": passive_held}
+           "bias_return": bias_return, "passive_held": passive_held}
 
 
 def main(argv):
@@ -459,6 +540,8 @@ def main(argv):
     except MeasureError as error:
         print(f"measure {argv[1]}: {error}", file=sys.stderr)
         return 1
+    for problem in getattr(figures, "problems", []):
+        print(f"measure {argv[1]}: {problem}", file=sys.stderr)
     for name, value in figures.items():
         if not math.isfinite(value):
             print(f"measure {argv[1]}: {name} is not finite", file=sys.stderr)

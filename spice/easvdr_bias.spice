@@ -59,23 +59,47 @@ xmp_out_cas ibp casp out_tail vdda sky130_fd_pr__pfet_g5v0d10v5 w=320 l=8 nf=8
 * START-UP
 * start is pulled up only by current that passes the cascodes, so a loop
 * stuck with pg low and casp high still counts as off. While start is low
-* the kick feeds ng and start_low drags casp down.
+* the kick feeds ng and start_low drags casp down. xmn_hold keeps start low
+* while vdda ramps or steps up, so the kick acts at once.
 xmp_run run_tail pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2
-+ ad=7.5 as=7.5 pd=22 ps=22                  $ 0.3 uA, beats the leak
++ ad=7.5 as=7.5 pd=22 ps=22                  $ 0.3 uA, ends the kick within about 1 us
 xmp_run_cas start casp run_tail vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8
 + ad=7.5 as=7.5 pd=22 ps=22                  $ cascode density, sees only real loop current
-xmn_leak start vss vss vss sky130_fd_pr__nfet_05v0_nvt w=4 l=8
-+ ad=3 as=3 pd=10 ps=10                       $ Vgs = 0, nA-level leak at ff_hot
 xmn_hold vss start vss vss sky130_fd_pr__nfet_05v0_nvt w=10 l=10
 + ad=7.5 as=7.5 pd=22 ps=22                  $ gate capacitance holds start low on the ramp
-xmp_kick ng start vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1
-+ ad=7.5 as=7.5 pd=22 ps=22                   $ enough to start at 1.4 V, ss_cold
+
+* A kick of under 0.1 mA at 3.4 V is enough and fast. A stronger one lifts
+* ng so far that xmn_casp drags casp to vss, and the loop stops again while
+* casp climbs back.
+xmp_kick ng start vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
++ ad=0.75 as=0.75 pd=3.5 ps=3.5               $ 1.8 uA at 1.35 V, ss_cold
 xmp_start_inv start_low start vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1
 + ad=2.25 as=2.25 pd=8 ps=8                   $ small logic device
 xmn_start_inv start_low start vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1
 + ad=2.25 as=2.25 pd=8 ps=8                   $ small logic device
 xmn_kick_casp casp start_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2
 + ad=2.25 as=2.25 pd=8 ps=8                   $ casp carries nearly 20 pF of gate
+
+* RESTART
+* start keeps its charge through a supply dip, so a static test pulls it low
+* again whenever the loop is starved. xmn_starve holds starved low once sense
+* passes its threshold, against the long xmp_starve stack, whose gates sit at
+* vss. The stack passes 6 to 18 nA at 1.35 V, enough to lift starved within
+* about 1 us of a return to 1.8 V, and at most 1.2 uA at 5 V.
+xmp_starve1 starve1 vss vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
++ ad=0.32 as=0.32 pd=2.3 ps=2.3               $ 1 of 5, minimum width
+xmp_starve2 starve2 vss starve1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
++ ad=0.32 as=0.32 pd=2.3 ps=2.3               $ 2 of 5
+xmp_starve3 starve3 vss starve2 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
++ ad=0.32 as=0.32 pd=2.3 ps=2.3               $ 3 of 5
+xmp_starve4 starve4 vss starve3 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
++ ad=0.32 as=0.32 pd=2.3 ps=2.3               $ 4 of 5
+xmp_starve5 starved vss starve4 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
++ ad=0.32 as=0.32 pd=2.3 ps=2.3               $ 5 of 5
+xmn_starve starved sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1
++ ad=2.25 as=2.25 pd=8 ps=8                   $ trips at 0.7 to 0.95 V of sense, ss_cold
+xmn_restart start starved vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=4
++ ad=0.75 as=0.75 pd=3.5 ps=3.5               $ native, acts once starved passes about 0.4 V
 
 * READY DETECTOR
 * ready needs both the bias current and vdda. xmn_level sees vdda through
@@ -105,7 +129,7 @@ xrbottom level vss vss sky130_fd_pr__res_high_po_0p35 l=512    $ divider gain of
 xmp_hyst hyst_mid trip vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
 + ad=3 as=3 pd=10 ps=10                       $ on-resistance small against xrhyst
 xmp_clear trip start vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1
-+ ad=2.25 as=2.25 pd=8 ps=8                   $ holds ready low until start is released
++ ad=2.25 as=2.25 pd=8 ps=8                   $ holds ready low while start is low
 xmp_ready ready trip vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1
 + ad=15 as=15 pd=42 ps=42                     $ strong enough at 1.35 V, ss_cold
 xmn_ready ready trip vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1

@@ -41,3 +41,27 @@ def test_ready_that_never_falls_fails():
 def test_truncated_waveform_is_rejected():
     with pytest.raises(measure.MeasureError, match="truncated"):
         measure.bias_start(case("bias_ready_truncated"))
+
+
+def test_bias_after_the_return_is_the_smaller_current():
+    assert measure.bias_return(case("bias_return_restart"))["ibias_ua"] == pytest.approx(8.0, abs=0.01)
+    assert measure.bias_return(case("bias_return_ready_late"))["ibias_ua"] == pytest.approx(6.0, abs=0.01)
+
+
+def test_ready_counts_only_while_the_bias_is_absent_and_vdda_is_up():
+    assert measure.bias_return(case("bias_return_restart"))["ready_starved_ns"] == 0
+    assert measure.bias_return(case("bias_return_ready_late"))["ready_starved_ns"] == pytest.approx(220, abs=15)
+
+
+def test_dip_bottom():
+    assert measure.bias_return(case("bias_return_restart"))["vdda_min"] == pytest.approx(0.66, abs=0.005)
+
+
+def test_truncated_return_waveform_is_rejected():
+    with pytest.raises(measure.MeasureError, match="truncated"):
+        measure.bias_return(case("bias_return_truncated"))
+
+
+def test_return_waveform_without_its_marker_fails():
+    with pytest.raises(measure.MeasureError, match="marks no single stretch"):
+        measure.bias_return(case("bias_return_unmarked"))

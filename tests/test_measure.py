@@ -71,6 +71,29 @@ def test_coldstart_crest_crossing_does_not_count():
     assert figures["cycles"] == pytest.approx(232, abs=3)
 
 
+def test_return_crest_does_not_count():
+    figures = measure.coldstart(case("coldstart_crest"))
+    assert figures["return_cycles"] == pytest.approx(47, abs=2)
+    assert figures["vout_off_min"] == pytest.approx(0.9, abs=0.01)
+
+
+def test_return_that_never_holds_counts_the_whole_run():
+    figures = measure.coldstart(case("coldstart_no_restart"))
+    assert figures["return_cycles"] == 260
+
+
+def test_return_run_that_ends_before_the_hold_fails():
+    with pytest.raises(measure.MeasureError, match="needs 60"):
+        measure.coldstart(case("coldstart_return_short"))
+
+
+def test_coldstart_without_field_record_fails(tmp_path):
+    for name in ("search.txt", "coldstart.txt"):
+        (tmp_path / name).write_text(open(os.path.join(case("coldstart_crest"), name)).read())
+    with pytest.raises(measure.MeasureError, match="field.txt: missing"):
+        measure.coldstart(str(tmp_path))
+
+
 def test_cycles_to_hold():
     assert measure.cycles_to_hold([1, 2, 3, 3, 3], 2.5) == 2
     assert measure.cycles_to_hold([3, 1, 3, 1, 3], 2.5) == 4
@@ -101,9 +124,26 @@ def test_steady_search_off_target_fails(name):
         measure.steady(case(name))
 
 
-def test_coldstart_search_off_target_fails():
-    with pytest.raises(measure.MeasureError, match="-1.50% off the asked input peak"):
-        measure.coldstart(case("coldstart_search_off"))
+def test_coldstart_search_off_target_withholds_the_cold_figures():
+    figures = measure.coldstart(case("coldstart_search_off"))
+    assert "cycles" not in figures and "vout_max" not in figures
+    assert "-1.50% off the asked input peak" in figures.problems[0]
+    assert figures["return_cycles"] == pytest.approx(47, abs=2)
+
+
+def test_return_off_target_withholds_the_return_figures():
+    figures = measure.coldstart(case("coldstart_return_off"))
+    assert "return_cycles" not in figures
+    assert "+1.67% off" in figures.problems[0]
+    assert figures["cycles"] == pytest.approx(232, abs=3)
+
+
+def test_coldstart_with_both_parts_off_target_fails(tmp_path):
+    for name in ("coldstart.txt", "field.txt"):
+        (tmp_path / name).write_text(open(os.path.join(case("coldstart_return_off"), name)).read())
+    (tmp_path / "search.txt").write_text(open(os.path.join(case("coldstart_search_off"), "search.txt")).read())
+    with pytest.raises(measure.MeasureError, match="search ended .* input peak"):
+        measure.coldstart(str(tmp_path))
 
 
 def test_search_record_is_printed():

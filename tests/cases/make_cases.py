@@ -127,12 +127,37 @@ def main():
     level = 2.6 * (1 - np.exp(-cycle / 40))
     crest = 0.25 * np.exp(-0.5 * ((cycle - 197) / 4) ** 2)
     late = np.where(cycle > 230, 0.4 * (1 - np.exp(-(cycle - 230) / 5)), 0.0)
-    write("coldstart_crest", "coldstart.txt", cold_time, {"v_out": level + crest + late})
-    for name, error in (("coldstart_crest", 0.002), ("coldstart_search_off", -0.015)):
+    cold = level + crest + late
+
+    # 20 cycles at the corrected EMF, then the field is lost for 40 cycles and the output
+    # decays to 0.9 V. After the return a crest crosses 2.7 V near return cycle 30 and the
+    # output holds from return cycle 48, or stays at the passive 1.87 V for the 260 cycles of
+    # a whole run.
+    settle_time = 300 * PERIOD + np.arange(1, 20 * 20 + 1) * PERIOD / 20
+    settle = np.full_like(settle_time, cold[-1])
+    off_time = 320 * PERIOD + np.arange(1, 40 * 20 + 1) * PERIOD / 20
+    off_cycle = off_time / PERIOD - 320
+    off = 0.9 + (cold[-1] - 0.9) * (1 - off_cycle / 40) ** 3
+    cases = (("coldstart_crest", 0.002, 1.805, 110), ("coldstart_search_off", -0.015, 1.805, 110),
+             ("coldstart_no_restart", 0.002, 1.805, 260), ("coldstart_return_short", 0.002, 1.805, 100),
+             ("coldstart_return_off", 0.002, 1.83, 110))
+    for name, error, vin_before, back in cases:
         record = {"emf_last": [2.0], "vin_last": [1.8 * (1 + error)], "search_error": [error],
                   "cycle_period": [PERIOD], "asked_peak": [1.8], "search_cycles": [33.0]}
         write(name, "search.txt", [3.0], record, scale_name="run_count")
-    write("coldstart_search_off", "coldstart.txt", cold_time, {"v_out": level + crest + late})
+        back_time = 360 * PERIOD + np.arange(1, back * 20 + 1) * PERIOD / 20
+        back_cycle = back_time / PERIOD - 360
+        if name == "coldstart_no_restart":
+            restart = 1.87 - 0.97 * np.exp(-back_cycle / 10)
+        else:
+            restart = (0.9 + 1.6 * (1 - np.exp(-back_cycle / 10))
+                       + 0.4 * np.exp(-0.5 * ((back_cycle - 30) / 3) ** 2)
+                       + np.where(back_cycle > 46, 0.6 * (1 - np.exp(-(back_cycle - 46) / 2)), 0.0))
+        write(name, "coldstart.txt", np.concatenate([cold_time, settle_time, off_time, back_time]),
+              {"v_out": np.concatenate([cold, settle, off, restart])})
+        field = {"settle": [20.0], "off": [40.0], "back": [float(back)], "emf_return": [2.02],
+                 "vin_before": [vin_before]}
+        write(name, "field.txt", [300.0], field, scale_name="cold")
 
     # passive path with the output held at 1.8 V, half-sine pulses of 3 mA, mean 3/pi mA
     for name, cycles in (("passive_held", 10.5), ("passive_held_short", 5)):

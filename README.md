@@ -16,7 +16,9 @@ and pull-down of a driver has its own small gate driver, so the pair never condu
 the turn-off side is weak, so the gate swings off slowly enough for the reverse current to carry
 away the charge that the gate swing pushes into sw. A
 beta-multiplier bias feeds the detectors, everything runs from the output, and start-up devices
-beside the switches bring the output up from 0 V.
+beside the switches bring the output up from 0 V. The bias start-up kicks its loop whenever the
+loop current is absent, so the rectifier also starts again when the field returns to a partly
+discharged output, and ready stays low while the bias current is absent.
 
 Each landing loop keeps a hold capacitor of about 1 pF that sets its detector's trip level. A late
 detector passes a current while sw is more than a few tens of mV past the rail and the switch's
@@ -68,7 +70,8 @@ to `build/signoff/easvdr/report.json`.
 | model_agreement | at most 3 points | not built | | |
 
 These are from the `signoff run signoff/easvdr.toml` inside one run of `.ci/run` on a clean clone
-of the circuit as committed here (schematic, clamp_leak_4v0 on the start-up block alone). "No
+of an earlier commit, before the restart test was added to the bias start-up (schematic,
+clamp_leak_4v0 on the start-up block alone). "No
 value" is a run whose EMF search ended 1% or more off the asked input peak, so the measurement
 failed it. The steady run at tt also printed sw 0.09 V past vout and 0.09 V below pgnd, reverse
 charge 0.47% on the MN path and 1.90% on the MP path, and one gate pulse per switch and cycle; at
@@ -76,6 +79,24 @@ ff_hot sw went 0.11 V past vout and 0.13 V below pgnd, with 3.95% reverse charge
 and iq 230 uA. At ss_cold and 1.5 V peak MP is never driven (failure note on the high-side
 turn-on at ss_cold). At 2.0 V peak the output runs a limit cycle (failure note on the limit cycle
 at 2.0 V peak), so no EMF meets the asked peak, and the cold-start searches end off target too.
+
+The restart rows, and the rows that the start-up bears on, were run with `signoff sim` on the
+committed circuit (schematic, one run per bench and corner):
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| restart_1v8, cycles from the field's return | at most 200 | 18 | 27 | 18 |
+| bias_return, bias current 5 us after the return | at least 2 uA | 10.1 uA | 6.85 uA | 16.0 uA, and 9.43 uA at -40 C |
+| ready_starved | at most 0 ns | 0 ns | 0 ns | 0 ns, and 0 ns at -40 C |
+| bias_startup | at least 2 uA | 5.89 uA | 3.35 uA | 7.41 uA |
+| function_tt and vcr_1v5 | at least 1.6 | 1.85 | | 1.80 |
+| pce_1v5 | at least 65% | 84.2% | | 78.8% |
+| iq_1v5 | at most 200 uA | 152 uA | | |
+| coldstart_1v8, cycles | at most 200 | no value (search 1.3% off) | 37 | no value (search 1.7% off) |
+| vout_max_1v8 | at most 5.0 V | no value | 3.67 V | no value |
+
+In those cold-start runs the output fell to 0.66, 0.83 and 0.54 V while the field was away, and
+the input peak before the loss was within 0.4% of 1.8 V at each corner.
 
 The switching bench (`make switching`) holds the output and drives sw from the coil. Run alone at
 tt and 1.5 V peak on the committed circuit (`signoff sim signoff/easvdr.toml switching --corner tt
@@ -216,9 +237,10 @@ extracted core stay open.
 | Bench | Deck | Prints |
 |---|---|---|
 | steady | `benches/steady.sp` | vcr, pce_pct, reverse_pct, iq_ua, and without limits vin_peak, vout, sw overshoot past each rail, gate pulses per cycle and reverse charge by window |
-| coldstart | `benches/coldstart.sp` | cycles, vout_max |
+| coldstart | `benches/coldstart.sp` | cycles, vout_max, and after a loss of field return_cycles, vout_off_min, vin_before_off, emf_return |
 | passive | `benches/passive.sp` | the steady figures with the bias held off (vout is the row passive_1v8) |
 | bias_start | `benches/bias_start.sp` | ibias_ua, ready_v, the gate states while ready is low |
+| bias_return | `benches/bias_return.sp` | ibias_ua 5 us after vdda dips from 3.36 to 0.66 V and returns to 1.87 V, ready_starved_ns, vdda_min |
 | passive_held | `benches/passive_held.sp` | iout_ma, target_ma, current_ratio, vin_peak and emf of the passive path at a given EMF with the output held |
 | switching | `benches/switching.sp` | per switch the turn-off error, turn-on landing, excursions past the rail at turn-on and turn-off, late share, hold voltage, strong turn-offs, gate rises per cycle and quick turn-offs, the overshoot past each rail, idrv_ua, vin_peak, coil_peak_ma |
 | comparator_ramp | `benches/comparator_ramp.sp` | toff_n_ns, toff_p_ns |
@@ -244,10 +266,24 @@ search stops within 0.4%.
 | Bench | First run | Later runs | Runs at most | After the search | Cycles at most |
 |---|---|---|---|---|---|
 | steady, passive | 24 | 12 | 6 | 8 settling, 10 measured | 102 |
-| coldstart | 22 | 9 | 3 | 300 from 0 V | 40 + 300 |
+| coldstart | 22 | 9 | 3 | 300 from 0 V, 20 settling, 40 without field, up to 260 after it | 40 + 620 |
 
 The steady and passive runs fail if the input peak over the measured window is 1% or more off the
 asked one. The cold start has no window, so its search error is the last run's extrapolated one.
+
+After the cold start the coldstart bench sets the EMF from the input peak of the cold start's last
+10 cycles, lets it settle for 20 cycles, removes the EMF for 40 cycles and brings it back at the
+same amplitude. return_cycles counts the cycles from the return until every cycle's mean output
+is at least 1.5 times the asked peak. The run after the return goes on in blocks of 10 cycles
+until the output has held for 60 cycles (two output time constants) or for 260 cycles, and a
+figure that the run cannot back with 60 held cycles fails. A search that ends 1% or more off
+leaves out the cold start's figures, and an input peak 1% or more off before the loss of field
+leaves out the return's, each with its reason, so one part can still be judged.
+
+The bias_return bench drives vdda of easvdr_bias and the idle core through 10 ohm and 2.2 nF: a
+20 us ramp to 3.36 V, then down to 0.66 V in 3 us and back to 1.87 V in 2 us, the supply of a
+rectifier that loses its field for 40 cycles. ready_starved_ns is the time with ready above half
+of vdda while the smaller bias current is under 1 uA and vdda is at least 1.35 V.
 
 The switching bench holds the output at vheld (by default 1.7 times the asked peak) behind the
 reservoir's ESR and corrects the EMF on the output current instead, with vheld/rload as the target.
@@ -294,7 +330,7 @@ those rows is missed, because `signoff sim` does. On the committed circuit every
 at tt and it exits 0 (run on a checkout of this circuit). Both create the Python environment in `.venv` (numpy, scipy, matplotlib, pytest) on first use.
 `make switching` (tt at 1.2, 1.5 and 2.0 V peak), `make switching-range` (tt at 1.5 V peak with
 the output held at 1.8 V, and into 500 ohm and 5 kohm), `make passive-held`, `make coldstart`,
-`make passive`, `make bias_start`, `make clamp` and `make comparator` run the other benches. CI runs `.ci/run`, which installs make and python3-venv and then calls `make test`.
+`make passive`, `make bias_start`, `make bias_return`, `make clamp` and `make comparator` run the other benches. CI runs `.ci/run`, which installs make and python3-venv and then calls `make test`.
 
 ## Run times
 

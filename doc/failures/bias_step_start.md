@@ -1,21 +1,25 @@
-# Bias starved after a supply step (open)
+# Bias after a fast supply rise (open)
 
-The steady bench starts with uic and the output precharged, so vdda steps from 0 to 3.4 to 3.56 V
-within the first nanoseconds at 2.0 V peak. A scratch deck of easvdr_bias with the core's diode
-loads and vdda stepped to 3.4 V in 10 ns (tt) shows what follows:
+The steady bench starts with uic and the output precharged, so vdda steps from 0 to up to 3.56 V
+within the first nanoseconds. Scratch decks of easvdr_bias with the idle core and vdda stepped or
+ramped behind 10 ohm and 2.2 nF give, on the committed netlist (schematic):
 
-- The step drives about 500 uA through the loop, and start rises within 0.1 us, so the kick ends.
-- The loop then falls to about 1 uA, with ng near 0.04 to 0.1 V and pg about 0.9 V under vdda.
-  xmp_run still passes enough current to hold start high, so the kick does not return, and the
-  loop grows back by itself only over about 7 us (about 95 cycles), with an overshoot near 40 uA.
-- ready is high from about 0.5 us on, while the bias current is near zero.
+| vdda | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0 to 3.4 V in 10 ns | settled by 1.5 us | settled by 2 us | settled by 2 us |
+| 0 to 3.6 V in 0.3 us | one more kick, settled by 2.5 us | settled by 3 us | kicks until about 5 us |
+| 0 to 4.5 V in 1 us | a kick every 1 to 1.5 us for the 8 us run | the same | settled by 2.5 us |
+| 0 to 4.5 V in 10 ns | a kick every 1 to 1.5 us | the same | the same |
 
-At 2.67 V the loop settles within 1 us. A scratch copy of the coil bench at 2.0 V peak that starts
-from an operating point, so that the bias is settled, ran with one gate rise per switch and
-cycle and both turn-offs within 1.5 ns, while the steady bench from uic spends most of its
-cycles on the starved bias and ends its search off target (the note on the limit cycle at 2.0 V
-peak).
+The start-up kick lifts ng, xmn_casp drags the cascode line casp towards vss, and while casp
+climbs back the displacement current through the cascodes' 20 pF of gate stops the loop again. The
+restart test then sees the loop starved and kicks once more. Before the restart test the loop stayed
+near zero instead: on the earlier netlist a step to 4.5 V left 0.8 uA at tt and 0.06 uA at
+ss_cold after 8 us, and a 0.3 us ramp to 3.6 V left 1.9 and 2.8 uA, still growing.
 
-Not tried yet: a start detector that compares the run current with a current of its own, so the
-kick returns while the loop is starved, and a ready that follows the bias current rather than
-the start node. Whether the cold start from 0 V meets the same state was not checked.
+No bench supply rises past 3.6 V this fast, and a fast rise from a settled loop (3.4 V to 4.5 V in
+10 ns) settled at all three corners. On a scratch copy with a gentle kick driven by the restart
+test alone, a casp pull-down that stops where a replica of the cascode conducts removed the repeated
+kicks, but the bias then took about 0.8 us after the steady bench's start, and at 1.5 V peak the
+output fell under the ready level first. The same pull-down beside the hold capacitor's immediate
+kick, tried once, kicked repeatedly even at 3.4 V. The row stays open in `signoff/pending`.

@@ -46,7 +46,7 @@ Three fixes were then made and kept (scratch decks started from an operating poi
 
 With the bias settled, the coil bench at 2.0 V peak then ran with one gate rise per switch and
 cycle and both turn-offs within 1.5 ns (+0.78 and +0.24 ns with the output free at 3.68 V, and sw
-0.11 V past vout at MP's turn-off). The steady bench at 2.0 V peak still ended its search 32.9% off
-(`signoff sim`, tt), because it starts from uic and its bias stays starved for about 7 us (note
-on the bias after a supply step). The rows reverse_2v0, reverse_2v0_mismatch, coldstart_1v8 and
+0.11 V past vout at MP's turn-off). On the earlier bias start-up the steady bench at 2.0 V peak
+still ended its search 32.9% off (`signoff sim`, tt), because it starts from uic and the bias then
+stayed starved for about 7 us (note on the bias after a fast supply rise). The rows reverse_2v0, reverse_2v0_mismatch, coldstart_1v8 and
 vout_max_1v8 stay open.

@@ -243,7 +243,7 @@ landing loop, and the turn-off edge is slowed.
        coil side of sw so that a slow gate edge's charge is not counted (run at tt: 0 and 0); at
        ss_cold not yet run
 
-A later finding came from runs after the core was drawn.
+Two later findings came from runs and reading after the core was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -259,3 +259,8 @@ A later finding came from runs after the core was drawn.
      - high
      - a static test of the loop current pulls start low
      - rows restart_1v8, bias_return, ready_starved
+   * - S2
+     - the documents left the drawn core's failures and the 1 kohm load unsaid
+     - medium
+     - README and pending state both
+     - documents only

@@ -31,10 +31,15 @@ ready. The early end keeps each trip clear of the other rail (the low-side trip 
 0.45 V under vdda, the high-side trip at least about 0.3 V above vss), and below about 2.5 V of
 output the turn-on may land late on the body junction, as the passive start does.
 
-The main figure and the quiescent current are met at the typical corner: in CI the steady bench
-at tt and 1.5 V peak gives VCR 1.85, PCE 84.5% and iq 150 uA (schematic). The rows at 2.0 V peak,
-the cold start and the slow corner are still open, and `signoff/pending` lists every open row with
-its reason.
+On the schematic the main figure and the quiescent current are met at the typical corner: in CI
+the steady bench at tt and 1.5 V peak gives VCR 1.85, PCE 84.5% and iq 150 uA. They are not met on
+the layout: the drawn core, extracted, fails vcr_1v5 and pce_1v5 at tt, ss_cold and ff_hot (see
+Layout). The rows at 2.0 V peak, the cold start and the slow corner are still open, and
+`signoff/pending` lists every open row with its reason.
+
+Every row of the specification is specified into 1 kohm, and the rectifier is designed for that
+load. At 2 kohm and 5 kohm the fixed turn-off offset fails: both switches conduct twice a cycle,
+with a large reverse charge. The reverse charge row at 2.0 V peak is judged into 1 kohm only.
 
 ```
  coil (EMF, L, R, Ct)   CF 4.7n        +---------------- easvdr ------------------------+
@@ -228,9 +233,13 @@ against the 2 to 3 fF of the estimates, 171 fF on gn and 238 fF on gp. On the sw
 tt and 1.5 V peak (extracted, before the last changes to comparator_p_on) MN turned off 3.50 ns
 after the zero crossing and landed 2.00 ns late, MP landed 1.34 ns late, and vdrv drew 252 uA,
 against 0.44, 0.02, 0.04 ns and 182 uA on the schematic. The steady bench on that netlist at tt
-ended its EMF search 21.7% off. Until the detectors are set up again on the extracted netlist,
-`signoff/easvdr.toml` simulates the schematic, and the rows that the specification asks on the
-extracted core stay open.
+ended its EMF search 21.7% off. Extracted and simulated with the real bias and the bipolars beside
+it in the coil bench, the drawn core fails vcr_1v5 and pce_1v5 at tt, ss_cold and ff_hot: it
+switches late, sw goes well past both rails, the reverse charge of both paths is far above the 3%
+of the reverse charge row, and at ss_cold the output falls to the passive level with no gate
+pulse. Until the detectors are set up again on the extracted netlist, `signoff/easvdr.toml`
+simulates the schematic, and the rows that the specification asks on the extracted core fail
+there.
 
 ## Benches
 

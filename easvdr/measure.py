@@ -323,7 +323,7 @@ def coldstart(folder):
         figures.update(return_cycles=return_cycles, vout_off_min=float(vout[off].min()),
                        vin_before_off=field["vin_before"], emf_return=field["emf_return"])
 
-    if problems and len(figures) == 2:
+    if len(problems) == 2:
         raise MeasureError("; ".join(problems))
     return PartialFigures(figures, problems)
 

@@ -86,7 +86,8 @@ turn-on at ss_cold). At 2.0 V peak the output runs a limit cycle (failure note o
 at 2.0 V peak), so no EMF meets the asked peak, and the cold-start searches end off target too.
 
 The restart rows, and the rows that the start-up bears on, were run with `signoff sim` on the
-committed circuit (schematic, one run per bench and corner):
+circuit as committed here and gave the same figures in the CI run of 614072c, which had the same
+circuit and benches (schematic):
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -99,6 +100,8 @@ committed circuit (schematic, one run per bench and corner):
 | iq_1v5 | at most 200 uA | 152 uA | | |
 | coldstart_1v8, cycles | at most 200 | no value (search 1.3% off) | 37 | no value (search 1.7% off) |
 | vout_max_1v8 | at most 5.0 V | no value | 3.67 V | no value |
+| reverse_2v0, CI run only | at most 3% | 2.74% | 2.61% | 4.37% |
+| vout_max_2v0_5k, CI run only | at most 5.0 V | 4.39 V | no value (time step too small) | 4.33 V |
 
 In those cold-start runs the output fell to 0.66, 0.83 and 0.54 V while the field was away, and
 the input peak before the loss was within 0.4% of 1.8 V at each corner.
@@ -343,16 +346,13 @@ the output held at 1.8 V, and into 500 ohm and 5 kohm), `make passive-held`, `ma
 
 ## Run times
 
-The last run of `.ci/run` (clean clone of 5e1954a, 8 cores, empty HOME) took 33 min 32 s and
-181 CPU-minutes, over the 150 CPU-minute budget, and ended SIGNOFF FAIL on the planted bias fault
-alone (no value at ss_cold), whose entry was then taken out. Its row figures are not yet copied
-into the table above.
+The last run of `.ci/run` (clean clone of 614072c, 8 cores, empty HOME, two scratch cold starts
+sharing the machine for its first 25 minutes) took 39 min 2 s and 186 CPU-minutes, over the 30
+minute and 150 CPU-minute budget, of which the spec check of `signoff/easvdr.toml` took 28 min 28
+s. It ended SIGNOFF FAIL on vout_max_2v0_5k at ss_cold alone (no value, time step too small),
+which is now listed in `signoff/pending`. The coldstart bench grew by the loss of field, about 100
+to 150 cycles a corner. The time of each bench was not read.
 
-The run of `.ci/run` behind the results above (clean clone, 8 cores, empty HOME) took 31 min 5 s of
-wall time and 136 CPU-minutes (target 30 minutes and 150 CPU-minutes), of which the spec check
-took 30 min 44 s. Four scratch runs of the switching bench shared the machine for about its first
-20 minutes, so the wall time is longer than on an idle machine. The time of each bench was not
-read in this run.
-A second run of `.ci/run` on a clean clone of a later commit, which changed only documents and
-the reasons in the pending list, ran alone on the machine and gave the same figures in 20 min
-37 s and 109 CPU-minutes (spec check 20 min 10 s).
+The run of `.ci/run` behind the first results table (clean clone, 8 cores, empty HOME) took 31 min
+5 s of wall time and 136 CPU-minutes, and a later run of 5e1954a took 33 min 32 s and 181
+CPU-minutes.

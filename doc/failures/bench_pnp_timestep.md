@@ -19,3 +19,9 @@ output is held, ran to its end.
 A scratch run of steady at tt with comparator_p_off taken back to its first cut stopped the same
 way, at 5.26 us in the third EMF run, so the high-side detector's clamp loop alone does not cause
 it.
+
+In the CI run of 614072c the cold start at 2.0 V peak into 5 kohm at ss_cold (coldstart_peak)
+stopped this way at 1.72 us on the branch of the vss probe. The output was at 3.3 V and rising by
+about 3 V/us, and ready had just risen and fallen again, because start was still climbing from a
+restart kick of the bias. The row vout_max_2v0_5k, met there on the earlier bias start-up, has no
+value at ss_cold.

@@ -17,7 +17,9 @@ no bias current.
 The bias_return bench (easvdr_bias with the idle core, vdda from 3.36 V down to 0.66 V in 3 us and
 back to 1.87 V in 2 us) shows it on the earlier netlist: 0.56 uA of bias current 5 us after the
 return at tt, 0.005 uA at ss_cold, and at ss_cold ready high for 10.6 us while the bias current
-was under 1 uA (`signoff sim` runs, schematic).
+was under 1 uA. The coldstart bench with the field removed for 40 cycles gives return_cycles 260,
+the whole run after the return, at tt and ss_cold: the output fell to 0.65 and 0.84 V and never
+held VCR 1.5 again (`signoff sim` runs, schematic).
 
 ## Fix
 
